@@ -1,0 +1,95 @@
+preamp: gain, offset, current and settling of the preamplifier into the latch
+* ============================================================================
+* preamp.sp  Preamplifier loaded by the latch, mux-like source resistance
+* ============================================================================
+
+* ---- Supplies --------------------------------------------------------------
+* The latch has its own supply source so that current_ua is the preamplifier
+* and its bias alone.
+Vdd     vdd   0     {vdd}
+Vddl    vddl  0     {vdd}
+
+* ---- Inputs ----------------------------------------------------------------
+* 1 kohm stands for the on-resistance of the mux path. The transient leaves
+* the pair fully switched, as in the clear phase (inp on the reference level,
+* inn on the cleared tap), and then steps to 60 mV +-0.5 mV as in the share
+* phase.
+Vinp    sinp  0     pwl(0 0.15 100n 0.15 101n 0.0605)
+Vinn    sinn  0     pwl(0 0    100n 0    101n 0.0595)
+Rsp     sinp  inp   1k
+Rsn     sinn  inn   1k
+Vpd     spd   0     0
+Rpd     spd   pd    1k
+
+* ---- Device and load -------------------------------------------------------
+Xpre    inp   inn   outp  outn  pd    vdd   0     preamp
+Xlat    outp  outn  clk   q     qb    vddl  0     latch
+Vclk    sclk  0     0
+Rclk    sclk  clk   1k
+
+.control
+set noaskquit
+
+* ---- Gain and offset at two common modes -----------------------------------
+* Four operating points at 60 mV and 150 mV, +-0.5 mV each way.
+alter Vinp dc = 0.0605
+alter Vinn dc = 0.0595
+op
+alter Vinp dc = 0.0595
+alter Vinn dc = 0.0605
+op
+alter Vinp dc = 0.1505
+alter Vinn dc = 0.1495
+op
+alter Vinp dc = 0.1495
+alter Vinn dc = 0.1505
+op
+setplot const
+let dpos60 = op1.v(outp) - op1.v(outn)
+let dneg60 = op2.v(outp) - op2.v(outn)
+let dpos150 = op3.v(outp) - op3.v(outn)
+let dneg150 = op4.v(outp) - op4.v(outn)
+let gain60 = (dpos60 - dneg60) / 2e-3
+let gain150 = (dpos150 - dneg150) / 2e-3
+let offset60 = -0.5 * (dpos60 + dneg60) / gain60 * 1e3
+let offset150 = -0.5 * (dpos150 + dneg150) / gain150 * 1e3
+let vddval = op1.v(vdd)
+let gain = gain60
+if gain150 < gain60
+  let gain = gain150
+end
+let offset_mv = offset60
+if abs(offset150) > abs(offset60)
+  let offset_mv = offset150
+end
+echo "gain_cm60 = $&gain60"
+echo "gain_cm150 = $&gain150"
+echo "gain = $&gain"
+echo "offset_mv = $&offset_mv"
+
+* ---- Current and settling --------------------------------------------------
+* settle_ns is the time from the step until the output stays within
+* 0.1 mV input-referred of its final value.
+alter Vinp dc = 0.15
+alter Vinn dc = 0
+tran 0.1n 400n
+let vd = v(outp) - v(outn)
+meas tran vfinal avg vd from=380n to=400n
+let err = abs(vd - vfinal)
+let band = const.gain * 0.1e-3
+meas tran tsettle when err=$&band fall=last
+let settle_ns = (tsettle - 101e-9) * 1e9
+meas tran iavg avg i(Vdd) from=300n to=400n
+let current_ua = -iavg * 1e6
+echo "settle_ns = $&settle_ns"
+echo "current_ua = $&current_ua"
+
+* ---- Power-down ------------------------------------------------------------
+alter Vpd dc = $&const.vddval
+tran 1n 400n
+meas tran ipd avg i(Vdd) from=300n to=400n
+let pd_current_ua = -ipd * 1e6
+echo "pd_current_ua = $&pd_current_ua"
+.endc
+
+.end

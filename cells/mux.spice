@@ -1,0 +1,67 @@
+* ============================================================================
+* mux.spice  Tap select, input swap and enable for the comparator
+* ============================================================================
+
+.subckt mux vin tap4 tap8 sel8 swap en inp inn vdd vss
+
+* ---- Control buffers -------------------------------------------------------
+XMENP   enb  en   vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1   ; minimum inverters
+XMENN   enb  en   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMSWP   swb  swap vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMSWN   swb  swap vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMSLP   s8b  sel8 vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMSLN   s8b  sel8 vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+
+* ---- Decode ----------------------------------------------------------------
+* straight = en and not swap, crossed = en and swap, pick8 and pick4 select
+* the tap while enabled. Each NOR output also gets its complement for the
+* PMOS halves of the gates.
+XMDAP1  da1  enb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; straight = NOR(enb, swap)
+XMDAP2  str  swap da1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMDAN1  str  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMDAN2  str  swap vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMDBP1  db1  enb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; crossed = NOR(enb, swb)
+XMDBP2  crs  swb  db1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMDBN1  crs  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMDBN2  crs  swb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMDCP1  dc1  enb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; pick8 = NOR(enb, s8b)
+XMDCP2  pk8  s8b  dc1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMDCN1  pk8  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMDCN2  pk8  s8b  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMDDP1  dd1  enb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; pick4 = NOR(enb, sel8)
+XMDDP2  pk4  sel8 dd1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMDDN1  pk4  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMDDN2  pk4  sel8 vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMIAP   strb str  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMIAN   strb str  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMIBP   crsb crs  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMIBN   crsb crs  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMICP   pk8b pk8  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMICN   pk8b pk8  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMIDP   pk4b pk4  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMIDN   pk4b pk4  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+
+* ---- Tap select ------------------------------------------------------------
+* Inputs sit at 0 to 0.16 V, where the NMOS half carries the signal. The
+* PMOS half balances the gate feedthrough of the NMOS half.
+XMT8N   tap8 pk8  tap  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   ; 1 kohm on
+XMT8P   tap8 pk8b tap  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMT4N   tap4 pk4  tap  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMT4P   tap4 pk4b tap  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
+* ---- Swap ------------------------------------------------------------------
+XMVPN   vin  str  inp  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   ; small, the RF line sees it off
+XMVPP   vin  strb inp  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMVNN   vin  crs  inn  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMVNP   vin  crsb inn  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMTNN   tap  str  inn  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMTNP   tap  strb inn  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMTPN   tap  crs  inp  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMTPP   tap  crsb inp  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
+* ---- Idle clamps -----------------------------------------------------------
+XMCLP   inp  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   ; preamp inputs low while disabled
+XMCLN   inn  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMCLT   tap  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+
+.ends mux

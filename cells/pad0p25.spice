@@ -1,0 +1,27 @@
+* ============================================================================
+* pad0p25.spice  Untrimmed 0.25 dB switched Pi pad
+* ============================================================================
+
+.subckt pad0p25 a b en vdd vss
+
+* ---- Control buffer ----------------------------------------------------------
+XMPE1  enb  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMNE1  enb  en   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPE2  enn  enb  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMNE2  enn  enb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- Gate bias resistors -----------------------------------------------------
+XRGS   enb  gs   vss rppd w=0.5u l=40u b=0   ; 21 k, series gate follows the line at RF
+XRGP   enn  gp   vss rppd w=0.5u l=40u b=0   ; 21 k, shunt gates
+
+* ---- Series arm --------------------------------------------------------------
+XRS    a    b    vss rppd w=80u l=0.55u b=0   ; 2.7 ohm Pi series
+XMS    a    gs   b   vss sg13_lv_nmos w=20u l=0.13u ng=4   ; 35 ohm on
+
+* ---- Shunt arms --------------------------------------------------------------
+XRA    a    ma   vss rppd w=0.5u l=2.67u b=0   ; 1526 ohm, arm less its switch
+XMPA   ma   gp   vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; 352 ohm, about 15 % of the arm
+XRB    b    mb   vss rppd w=0.5u l=2.67u b=0
+XMPB   mb   gp   vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+.ends pad0p25

@@ -1,0 +1,27 @@
+* ============================================================================
+* pad1.spice  Untrimmed 1 dB switched Pi pad
+* ============================================================================
+
+.subckt pad1 a b en vdd vss
+
+* ---- Control buffer ----------------------------------------------------------
+XMPE1  enb  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMNE1  enb  en   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPE2  enn  enb  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XMNE2  enn  enb  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ---- Gate bias resistors -----------------------------------------------------
+XRGS   enb  gs   vss rppd w=0.5u l=40u b=0   ; 21 k, series gate follows the line at RF
+XRGP   enn  gp   vss rppd w=0.5u l=40u b=0   ; 21 k, shunt gates
+
+* ---- Series arm --------------------------------------------------------------
+XRS    a    b    vss rppd w=30u l=0.68u b=0   ; 8.3 ohm Pi series
+XMS    a    gs   b   vss sg13_lv_nmos w=54u l=0.13u ng=12   ; 13 ohm on
+
+* ---- Shunt arms --------------------------------------------------------------
+XRA    a    ma   vss rppd w=1u   l=1.74u b=0   ; 521 ohm, arm less its switch
+XMPA   ma   gp   vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; 88 ohm, about 15 % of the arm
+XRB    b    mb   vss rppd w=1u   l=1.74u b=0
+XMPB   mb   gp   vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+
+.ends pad1
