@@ -118,11 +118,11 @@ meas tran b16b_3 find v(t16b_3) at=24.5u
 meas tran b16b_4 find v(t16b_4) at=24.5u
 meas tran fail_v find v(fail) at=24.5u
 let half = 0.5*vdd
-let code_p4   = (b4_0>half) + 2*(b4_1>half) + 4*(b4_2>half) + 8*(b4_3>half) + 16*(b4_4>half)
-let code_p8   = (b8_0>half) + 2*(b8_1>half) + 4*(b8_2>half) + 8*(b8_3>half) + 16*(b8_4>half)
-let code_p16a = (b16a_0>half) + 2*(b16a_1>half) + 4*(b16a_2>half) + 8*(b16a_3>half) + 16*(b16a_4>half)
-let code_p16b = (b16b_0>half) + 2*(b16b_1>half) + 4*(b16b_2>half) + 8*(b16b_3>half) + 16*(b16b_4>half)
-let fail = fail_v > half
+let code_p4   = (b4_0 gt half) + 2*(b4_1 gt half) + 4*(b4_2 gt half) + 8*(b4_3 gt half) + 16*(b4_4 gt half)
+let code_p8   = (b8_0 gt half) + 2*(b8_1 gt half) + 4*(b8_2 gt half) + 8*(b8_3 gt half) + 16*(b8_4 gt half)
+let code_p16a = (b16a_0 gt half) + 2*(b16a_1 gt half) + 4*(b16a_2 gt half) + 8*(b16a_3 gt half) + 16*(b16a_4 gt half)
+let code_p16b = (b16b_0 gt half) + 2*(b16b_1 gt half) + 4*(b16b_2 gt half) + 8*(b16b_3 gt half) + 16*(b16b_4 gt half)
+let fail = fail_v gt half
 
 echo "cal_cycles = $&cal_cycles"
 echo "pad_error_db = $&pad_error_db"
