@@ -10,7 +10,7 @@ lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to
 
 ## Status
 
-This is a first cut. The cells are in cells/, the sequencer in rtl/, the benches in benches/. No row is signed off yet, and every open item stands in signoff/pending. The first figures, from hand runs of benches/rf.py with stand-in loads on rfout (before refdiv and mux existed), are not sign-off figures: at tt the reference insertion loss at 6 GHz was 4.7 dB and the output return loss -7.7 dB, which misses its limit.
+This is a first cut. The cells are in cells/, the sequencer in rtl/, the benches in benches/. No row is signed off yet, and every open item stands in signoff/pending. No figure is given here yet, because no sign-off run has produced one. Hand runs of benches/rf.py on an earlier revision of the trimmed pads, with capacitor stand-ins for refdiv and mux, missed the output return loss limit at every corner; they do not describe the committed netlists.
 
 ## Set-up
 
