@@ -17,6 +17,11 @@ p1db bench of lilstep, reference state at 2 GHz
 
 vsupply  vdd      0        dc {vdd}
 
+* The sampling capacitors of refdiv float while it is idle, and at -40 C
+* their leakage is too small for the operating point to converge. A 1 Tohm
+* shunt on every node gives them a DC path and loads nothing else.
+.option rshunt=1e12
+
 * The available power rises by 1 dB every dwell, which holds 6 cycles, so
 * each step falls on a zero crossing. The first level holds for five
 * dwells while the gate and well bias settle.
@@ -103,8 +108,17 @@ alterparam levels    = $&levels
 alterparam dwell     = $&dwell
 alterparam fsig      = $&fsig
 reset
-let tstop = dwell * (levels + 4)
+let tstop   = dwell * (levels + 4)
+let reached = 0
 tran 10p $&tstop 0 10p
+
+* A run that never started or stopped short leaves reached below tstop,
+* and then no figure is printed.
+let reached = time[length(time) - 1]
+if reached lt tstop * (1 - 1e-6)
+  echo "p1db: transient stopped at $&reached s of $&tstop s, no figures"
+  quit 1
+end
 linearize v(port2)
 
 * Fundamental over the last 4 cycles of each step. The window edges sit
@@ -124,6 +138,14 @@ while k lt length(powers)
   let k          = k + 1
 end
 print powers gains
+
+* A gain outside +-100 dB, or NaN, which fails both tests, marks a broken
+* step, and then no figure is printed.
+let usable = (gains gt -100) * (gains lt 100)
+if vecmin(usable) eq 0
+  echo "p1db: a step gave no usable gain, no figures"
+  quit 1
+end
 
 * Input level of 1 dB compression, interpolated between steps
 let limit = gains[0] - 1

@@ -123,9 +123,13 @@ def defined_subcircuits(path):
 # Deck
 # ----------------------------------------------------------------------------
 
-def circuit(env, level_v, has_preamp):
+def circuit(env, level_v, has_preamp, loads=True):
     ports = " ".join("0" if port == "vss" else port for port in core_ports(CORE_FILE))
 
+    # The sampling capacitors of refdiv float while it is idle, and at -40 C
+    # their leakage is too small for the operating point to converge. A 1 Tohm
+    # shunt on every node gives them a DC path and loads nothing else.
+    #
     # The netlist comes ahead of core.spice because ngspice keeps the first
     # definition of a subcircuit, and an extracted core will arrive there.
     lines = [
@@ -135,6 +139,7 @@ def circuit(env, level_v, has_preamp):
         f'.include "{CORE_FILE}"',
         "",
         "vsupply  vdd      0        dc {vdd}",
+        ".option rshunt=1e12",
         "",
         f"vport1   port1    0        dc {level_v} ac 1 portnum 1 z0 50",
         f"lbondin  port1    bondin   {BOND_L_H:.4g}",
@@ -144,14 +149,15 @@ def circuit(env, level_v, has_preamp):
         f"lbondout bondout  port2    {BOND_L_H:.4g}",
         "vport2   port2    0        dc 0 portnum 2 z0 50",
         "",
-        "xrefdiv  rfout tap4 tap8 sample share vdd 0 refdiv",
-        "xmux     rfout tap4 tap8 sel8 swap muxen inp inn vdd 0 mux",
     ]
-    if has_preamp:
-        lines.append("xpreamp  inp inn outp outn pd vdd 0 preamp")
-    else:
-        lines += [f"xloadp   inp 0 {PREAMP_STANDIN}", f"xloadn   inn 0 {PREAMP_STANDIN}"]
-    lines.append("")
+    if loads:
+        lines += ["xrefdiv  rfout tap4 tap8 sample share vdd 0 refdiv",
+                  "xmux     rfout tap4 tap8 sel8 swap muxen inp inn vdd 0 mux"]
+        if has_preamp:
+            lines.append("xpreamp  inp inn outp outn pd vdd 0 preamp")
+        else:
+            lines += [f"xloadp   inp 0 {PREAMP_STANDIN}", f"xloadn   inn 0 {PREAMP_STANDIN}"]
+        lines.append("")
 
     held = {"sample": "0", "share": "0", "sel8": "0", "swap": "0", "muxen": "0", "pd": "{vdd}"}
     held.update({enable_port(pad): "0" for pad in PADS})
@@ -198,8 +204,11 @@ class Controls:
 
 
 def dc_search_deck(env, vdd, has_preamp):
+    # refdiv, mux and preamp draw no DC current from rfout, and their held
+    # nodes float while idle, which can stop the operating point. The DC
+    # search leaves them out.
     controls = Controls(vdd)
-    lines = circuit(env, CAL_LEVEL_V, has_preamp) + [".control", "set num_threads=1"]
+    lines = circuit(env, CAL_LEVEL_V, has_preamp, loads=False) + [".control", "set num_threads=1"]
     lines += ["op", "wrdata dc_ref.txt v(rfout)"]
     for pad in TRIMMED:
         lines += controls.state([pad], {})
@@ -223,6 +232,7 @@ def sweep_deck(env, vdd, has_preamp, runs):
 NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                            r"no such (command|vector)|unable to open|undefined parameter|"
                            r"is not a valid .* line|too (few|many) parameters")
+TRANSIENT_OP  = re.compile(r"(?im)^\s*note: transient op started")
 
 
 def ngspice(folder, name, lines, outputs):
@@ -239,6 +249,12 @@ def ngspice(folder, name, lines, outputs):
     if run.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit status {run.returncode}"
         raise BenchError(f"ngspice run {name} failed ({detail}); see {log}")
+
+    # The transient fallback of a failed operating point stops before the
+    # wells' 52 kohm time constants settle, and a DC sweep after it drifts
+    # from point to point.
+    if TRANSIENT_OP.search(text):
+        raise BenchError(f"ngspice run {name} found an operating point only by its transient fallback; see {log}")
     absent = [output for output in outputs if not (folder / output).is_file()]
     if absent:
         raise BenchError(f"ngspice run {name} wrote no {', '.join(absent)}; see {log}")

@@ -16,7 +16,10 @@ XRGP   enn  gp   vss rppd w=0.5u l=40u b=0   ; 21 k, shunt gates
 
 * ---- Series arm --------------------------------------------------------------
 XRS    a    b    vss rppd w=80u l=0.55u b=0   ; 2.7 ohm Pi series
-XMS    a    gs   b   vss sg13_lv_nmos w=20u l=0.13u ng=4   ; 35 ohm on
+XMS    a    gs   b   pw  sg13_lv_nmos w=20u l=0.13u ng=4   ; 35 ohm on
+XISO   pw   dnw  vss isolbox w=12u l=8u   ; floating wells, a third of a bulk body
+XRPW   pw   vss  vss rppd w=0.5u l=100u b=0
+XRNW   dnw  vdd  vss rppd w=0.5u l=100u b=0
 
 * ---- Shunt arms --------------------------------------------------------------
 XRA    a    ma   vss rppd w=0.5u l=2.67u b=0   ; 1526 ohm, arm less its switch

@@ -16,7 +16,10 @@ XRGP   enn  gp   vss rppd w=0.5u l=40u b=0   ; 21 k, shunt gates
 
 * ---- Series arm --------------------------------------------------------------
 XRS    a    b    vss rppd w=16u l=0.59u b=0   ; 14.0 ohm Pi series
-XMS    a    gs   b   vss sg13_lv_nmos w=100u l=0.13u ng=20   ; 7 ohm on
+XMS    a    gs   b   pw  sg13_lv_nmos w=100u l=0.13u ng=20   ; 7 ohm on
+XISO   pw   dnw  vss isolbox w=12u l=19u   ; floating wells, a third of a bulk body
+XRPW   pw   vss  vss rppd w=0.5u l=100u b=0
+XRNW   dnw  vdd  vss rppd w=0.5u l=100u b=0
 
 * ---- Shunt arms --------------------------------------------------------------
 XRA    a    ma   vss rppd w=1u   l=0.92u b=0   ; 310 ohm, arm less its switch

@@ -42,41 +42,41 @@ XRG4   tn4  g4   vss rppd w=0.5u l=40u b=0
 
 * ---- Series arm --------------------------------------------------------------
 XRS    a    b    vss rppd w=6u   l=1.0u  b=0   ; 55 ohm Pi series
-XMS    a    gs   b   pw  sg13_lv_nmos w=180u l=0.13u ng=36   ; 4 ohm on, 5 um fingers
-XISO   pw   dnw  vss isolbox w=12u l=30u                     ; p-well under XMS
+XMS    a    gs   b   pw  sg13_lv_nmos w=150u l=0.13u ng=30   ; 4 ohm on, 5 um fingers
+XISO   pw   dnw  vss isolbox w=12u l=26u                     ; p-well under XMS
 XRPW   pw   vss  vss rppd w=0.5u l=100u b=0                  ; 52 k, p-well floats at RF
 XRNW   dnw  vdd  vss rppd w=0.5u l=100u b=0                  ; 52 k, deep n-well floats at RF
 
-* At -40 C ngspice can stop on a false operating point with the p-well near
-* -4 V and the deep n-well far above vdd. The nodeset starts it at the real one.
-.nodeset v(pw)=0
+* Both wells float. The deep n-well's substrate diode then sits in series
+* with the p-well, which halves the junction capacitance on the line against
+* a deep n-well tied to vdd.
 
 * ---- Shunt arm at a ----------------------------------------------------------
-XRA    a    ma   vss rppd w=2u   l=0.61u b=0   ; 114 ohm, code 0 end of the range
-XRA0   a    ka0  vss rppd w=0.5u l=13.6u b=0   ; 7.2 k, LSB branch
-XRA1   a    ka1  vss rppd w=1u   l=13.6u b=0   ; 3.6 k
-XRA2   a    ka2  vss rppd w=1u   l=6.68u b=0   ; 1.8 k
-XRA3   a    ka3  vss rppd w=2u   l=6.68u b=0   ; 904 ohm
-XRA4   a    ka4  vss rppd w=2u   l=3.21u b=0   ; 452 ohm, MSB branch
-XMA0   ka0  g0   ma  vss sg13_lv_nmos w=0.88u l=0.13u ng=1   ; Ron 10 % of each branch
-XMA1   ka1  g1   ma  vss sg13_lv_nmos w=1.76u l=0.13u ng=2
-XMA2   ka2  g2   ma  vss sg13_lv_nmos w=3.52u l=0.13u ng=4
-XMA3   ka3  g3   ma  vss sg13_lv_nmos w=7.04u l=0.13u ng=8
-XMA4   ka4  g4   ma  vss sg13_lv_nmos w=14.08u l=0.13u ng=16
+XRA    a    ma   vss rppd w=2u   l=0.65u b=0   ; 120 ohm, code 0 end, centres the corners' codes
+XRA0   a    ka0  vss rppd w=0.5u l=10.1u b=0   ; 5.4 k, LSB branch, 0.05 dB
+XRA1   a    ka1  vss rppd w=0.5u l=4.92u b=0   ; 2.7 k
+XRA2   a    ka2  vss rppd w=0.5u l=2.33u b=0   ; 1.35 k
+XRA3   a    ka3  vss rppd w=1u   l=2.33u b=0   ; 676 ohm
+XRA4   a    ka4  vss rppd w=1u   l=1.03u b=0   ; 338 ohm, MSB branch
+XMA0   ka0  g0   ma  vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; Ron near 30 % of each branch
+XMA1   ka1  g1   ma  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMA2   ka2  g2   ma  vss sg13_lv_nmos w=2u   l=0.13u ng=2
+XMA3   ka3  g3   ma  vss sg13_lv_nmos w=4u   l=0.13u ng=4
+XMA4   ka4  g4   ma  vss sg13_lv_nmos w=8u   l=0.13u ng=8
 XMPA   ma   gp   vss vss sg13_lv_nmos w=44u   l=0.13u ng=11  ; 16 ohm, 14 % of the arm
 
 * ---- Shunt arm at b ----------------------------------------------------------
-XRB    b    mb   vss rppd w=2u   l=0.61u b=0
-XRB0   b    kb0  vss rppd w=0.5u l=13.6u b=0
-XRB1   b    kb1  vss rppd w=1u   l=13.6u b=0
-XRB2   b    kb2  vss rppd w=1u   l=6.68u b=0
-XRB3   b    kb3  vss rppd w=2u   l=6.68u b=0
-XRB4   b    kb4  vss rppd w=2u   l=3.21u b=0
-XMB0   kb0  g0   mb  vss sg13_lv_nmos w=0.88u l=0.13u ng=1
-XMB1   kb1  g1   mb  vss sg13_lv_nmos w=1.76u l=0.13u ng=2
-XMB2   kb2  g2   mb  vss sg13_lv_nmos w=3.52u l=0.13u ng=4
-XMB3   kb3  g3   mb  vss sg13_lv_nmos w=7.04u l=0.13u ng=8
-XMB4   kb4  g4   mb  vss sg13_lv_nmos w=14.08u l=0.13u ng=16
+XRB    b    mb   vss rppd w=2u   l=0.65u b=0
+XRB0   b    kb0  vss rppd w=0.5u l=10.1u b=0
+XRB1   b    kb1  vss rppd w=0.5u l=4.92u b=0
+XRB2   b    kb2  vss rppd w=0.5u l=2.33u b=0
+XRB3   b    kb3  vss rppd w=1u   l=2.33u b=0
+XRB4   b    kb4  vss rppd w=1u   l=1.03u b=0
+XMB0   kb0  g0   mb  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMB1   kb1  g1   mb  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMB2   kb2  g2   mb  vss sg13_lv_nmos w=2u   l=0.13u ng=2
+XMB3   kb3  g3   mb  vss sg13_lv_nmos w=4u   l=0.13u ng=4
+XMB4   kb4  g4   mb  vss sg13_lv_nmos w=8u   l=0.13u ng=8
 XMPB   mb   gp   vss vss sg13_lv_nmos w=44u   l=0.13u ng=11
 
 .ends pad8

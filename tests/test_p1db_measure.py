@@ -16,8 +16,6 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "p1db"
 DECK  = ROOT / "benches" / "p1db.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 # ----------------------------------------------------------------------------
 # Bench parts under test
@@ -40,7 +38,10 @@ def bench_parts():
     return kept, control
 
 
-def run_with(name, device_lines):
+def run_case(name, device_lines):
+    """Run the deck's measurement around a device; exit status, output and printed figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the p1db measurement cannot be checked")
     kept, control = bench_parts()
     deck = [f"p1db measurement case {name}"] + kept + device_lines + control + [".end"]
     folder = CASES / name
@@ -48,9 +49,14 @@ def run_with(name, device_lines):
     (folder / "case.sp").write_text("\n".join(deck) + "\n")
     run = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True,
                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "HOME": str(folder)})
-    assert run.returncode == 0, run.stdout + run.stderr
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout))
-    return run.stdout, {name: float(value) for name, value in figures.items()}
+    return run.returncode, run.stdout + run.stderr, {name: float(value) for name, value in figures.items()}
+
+
+def run_with(name, device_lines):
+    status, output, figures = run_case(name, device_lines)
+    assert status == 0, output
+    return output, figures
 
 
 def limiter(gain, vsat):
@@ -102,3 +108,34 @@ def test_linear_device_reports_top_step():
     output, figures = run_with("linear", limiter(0.5, 100.0))
     assert "no 1 dB compression up to the top step" in output
     assert figures["ip1db_dbm"] == pytest.approx(15.0, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Failed runs print no figure
+# ----------------------------------------------------------------------------
+
+FAILURES = {
+    # two sources in parallel, so neither the operating point nor the transient starts
+    "no_start":   (["va    x     0     dc 1",
+                    "vb    x     0     dc 2",
+                    "rin   port1 0     50",
+                    "rout  port1 port2 50",
+                    "rload port2 0     50"], "transient stopped at 0 s"),
+    # the device's expression leaves its range at 40 ns, so the transient stops short
+    "stops_short": (["rin   port1 0     50",
+                     "bdut  drive 0     v = time > 40n ? ln(-1 - v(port1) * v(port1)) : v(port1)",
+                     "rout  drive port2 50",
+                     "rload port2 0     50"], "transient stopped at 4"),
+    # nothing reaches the load, so every gain is -inf
+    "no_signal":  (["rin   port1 0     50",
+                    "rload port2 0     50"], "a step gave no usable gain"),
+}
+
+
+@pytest.mark.parametrize("name", list(FAILURES))
+def test_failed_run_prints_no_figure(name):
+    device, message = FAILURES[name]
+    status, output, figures = run_case(f"failed_{name}", device)
+    assert status != 0
+    assert message in output
+    assert figures == {}

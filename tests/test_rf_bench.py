@@ -204,3 +204,51 @@ def test_controls_alter_changes_only():
     assert first == ["alter vd_en4 dc = 1.2", "alter vcode_p4 dc = 5"]
     second = controls.state(["p8"], {"p4": 5})
     assert second == ["alter vd_en4 dc = 0", "alter vd_en8 dc = 1.2"]
+
+
+# ----------------------------------------------------------------------------
+# Decks and run checks
+# ----------------------------------------------------------------------------
+
+ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def test_dc_search_deck_leaves_loads_out():
+    dc = "\n".join(rf.dc_search_deck(ENV, 1.2, True))
+    sweeps = "\n".join(rf.sweep_deck(ENV, 1.2, True, {"ref": ([], {})}))
+    for name in ("xrefdiv", "xmux", "xpreamp"):
+        assert name not in dc
+        assert name in sweeps
+    assert "dc 0.4 ac 1" in dc and "dc 0 ac 1" in sweeps
+
+
+def fake_ngspice(monkeypatch, name, log_text):
+    """An ngspice on PATH that prints log_text and writes out.txt beside the deck."""
+    folder = CASES / name
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat <<'LOG'\n" + log_text + "\nLOG\necho 0 1 > out.txt\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    return folder
+
+
+def test_ngspice_clean_run(monkeypatch):
+    folder = fake_ngspice(monkeypatch, "run_clean", "Note: Starting dynamic gmin stepping\n"
+                                                  "Note: Dynamic gmin stepping completed")
+    rf.ngspice(folder, "deck", ["title", ".end"], ["out.txt"])
+    assert (folder / "out.txt").is_file()
+
+
+def test_ngspice_transient_fallback_fails(monkeypatch):
+    folder = fake_ngspice(monkeypatch, "run_fallback", "Warning: source stepping failed\n"
+                                                     "Note: Transient op started\n"
+                                                     "Note: Transient op finished successfully")
+    with pytest.raises(rf.BenchError, match="only by its transient fallback"):
+        rf.ngspice(folder, "deck", ["title", ".end"], ["out.txt"])
+
+
+def test_ngspice_error_fails(monkeypatch):
+    folder = fake_ngspice(monkeypatch, "run_error", "Error: Transient op failed, timestep too small")
+    with pytest.raises(rf.BenchError, match="failed \\(Error: Transient op failed"):
+        rf.ngspice(folder, "deck", ["title", ".end"], ["out.txt"])
