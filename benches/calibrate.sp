@@ -47,9 +47,48 @@ agateb   [e7 keepb] e7m and_gate
 aout     [e0 e1 e2 e3 e4 e5 e6m e7m sampled shared sel8d swapd muxend strobed pdd doned faild
 +         c4_0 c4_1 c4_2 c4_3 c4_4 c8_0 c8_1 c8_2 c8_3 c8_4
 +         c16a_0 c16a_1 c16a_2 c16a_3 c16a_4 c16b_0 c16b_1 c16b_2 c16b_3 c16b_4]
-+        [en0p25 en0p5 en1 en2 en4 en8 en16a en16b sample share sel8 swap muxen strobe pd done fail
-+         t4_0 t4_1 t4_2 t4_3 t4_4 t8_0 t8_1 t8_2 t8_3 t8_4
-+         t16a_0 t16a_1 t16a_2 t16a_3 t16a_4 t16b_0 t16b_1 t16b_2 t16b_3 t16b_4] to_analog
++        [d_en0p25 d_en0p5 d_en1 d_en2 d_en4 d_en8 d_en16a d_en16b d_sample d_share d_sel8 d_swap
++         d_muxen d_strobe d_pd done fail
++         d_t4_0 d_t4_1 d_t4_2 d_t4_3 d_t4_4 d_t8_0 d_t8_1 d_t8_2 d_t8_3 d_t8_4
++         d_t16a_0 d_t16a_1 d_t16a_2 d_t16a_3 d_t16a_4 d_t16b_0 d_t16b_1 d_t16b_2 d_t16b_3 d_t16b_4] to_analog
+
+* ---- Output drivers ------------------------------------------------------------
+* 1 kohm stands for the output resistance of a small standard cell.
+rd_en0p25 d_en0p25 en0p25 1k
+rd_en0p5  d_en0p5  en0p5  1k
+rd_en1    d_en1    en1    1k
+rd_en2    d_en2    en2    1k
+rd_en4    d_en4    en4    1k
+rd_en8    d_en8    en8    1k
+rd_en16a  d_en16a  en16a  1k
+rd_en16b  d_en16b  en16b  1k
+rd_sample d_sample sample 1k
+rd_share  d_share  share  1k
+rd_sel8   d_sel8   sel8   1k
+rd_swap   d_swap   swap   1k
+rd_muxen  d_muxen  muxen  1k
+rd_strobe d_strobe strobe 1k
+rd_pd     d_pd     pd     1k
+rd_t4_0   d_t4_0   t4_0   1k
+rd_t4_1   d_t4_1   t4_1   1k
+rd_t4_2   d_t4_2   t4_2   1k
+rd_t4_3   d_t4_3   t4_3   1k
+rd_t4_4   d_t4_4   t4_4   1k
+rd_t8_0   d_t8_0   t8_0   1k
+rd_t8_1   d_t8_1   t8_1   1k
+rd_t8_2   d_t8_2   t8_2   1k
+rd_t8_3   d_t8_3   t8_3   1k
+rd_t8_4   d_t8_4   t8_4   1k
+rd_t16a_0 d_t16a_0 t16a_0 1k
+rd_t16a_1 d_t16a_1 t16a_1 1k
+rd_t16a_2 d_t16a_2 t16a_2 1k
+rd_t16a_3 d_t16a_3 t16a_3 1k
+rd_t16a_4 d_t16a_4 t16a_4 1k
+rd_t16b_0 d_t16b_0 t16b_0 1k
+rd_t16b_1 d_t16b_1 t16b_1 1k
+rd_t16b_2 d_t16b_2 t16b_2 1k
+rd_t16b_3 d_t16b_3 t16b_3 1k
+rd_t16b_4 d_t16b_4 t16b_4 1k
 
 .model to_logic  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n
@@ -65,25 +104,80 @@ xdut     rfin rfout en0p25 en0p5 en1 en2 en4 en8 en16a en16b
 * ---- Run -------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(rfout) v(xdut.tap4) v(xdut.tap8) i(vsupply) v(sample) v(strobe) v(done) v(fail)
+save v(vdd) v(rfout) v(xdut.tap4) v(xdut.tap8) i(vsupply) v(sample) v(strobe) v(comp) v(done) v(fail)
 + v(t4_0) v(t4_1) v(t4_2) v(t4_3) v(t4_4) v(t8_0) v(t8_1) v(t8_2) v(t8_3) v(t8_4)
 + v(t16a_0) v(t16a_1) v(t16a_2) v(t16a_3) v(t16a_4) v(t16b_0) v(t16b_1) v(t16b_2) v(t16b_3) v(t16b_4)
 tran 0.5n 24.6u
 
-* Calibration time and current
-meas tran tdone_s when v(done)=0.6 rise=1
+meas tran vdd_v find v(vdd) at=1u
+let half = 0.5 * vdd_v
+
+* ---- Calibration time and current ----------------------------------------------
+meas tran tdone_s when v(done)=$&half rise=1
 let cal_cycles = ceil((tdone_s - 1.025u) / 100n)
-meas tran supply_a avg i(vsupply) from=1.025u to=tdone_s
+meas tran supply_a avg i(vsupply) from=1.025u to=$&tdone_s
 let supply_ua = -supply_a * 1e6
 
-* Taps at the first decision
-meas tran vref_held find v(rfout) when v(sample)=0.6 fall=1
-meas tran tap4_held find v(xdut.tap4) when v(strobe)=0.6 rise=1
-meas tran tap8_held find v(xdut.tap8) when v(strobe)=0.6 rise=1
-let tap4_error_db = 20*log10(tap4_held/vref_held) + 4.025
-let tap8_error_db = 20*log10(tap8_held/vref_held) + 8.025
+* ---- Taps with the mux selecting each ------------------------------------------
+* Decision 1 is the first of p16a (tap8), decision 31 the first of p4 (tap4).
+* The sampled level is read at the fall of sample, the tap just before the
+* strobe.
+meas tran t_s8 when v(sample)=$&half fall=1
+meas tran t_b8 when v(strobe)=$&half rise=1
+meas tran t_s4 when v(sample)=$&half fall=31
+meas tran t_b4 when v(strobe)=$&half rise=31
+let t_r8 = t_s8 - 1n
+let t_r4 = t_s4 - 1n
+let t_h8 = t_b8 - 1n
+let t_h4 = t_b4 - 1n
+meas tran vref8 find v(rfout) at=$&t_r8
+meas tran vref4 find v(rfout) at=$&t_r4
+meas tran tap8_v find v(xdut.tap8) at=$&t_h8
+meas tran tap4_v find v(xdut.tap4) at=$&t_h4
+let tap8_error_db = 20 * log10(tap8_v / vref8) + 8.025
+let tap4_error_db = 20 * log10(tap4_v / vref4) + 4.025
 
-* Pads alone against the reference state, calibration level
+* ---- Codes of each search ------------------------------------------------------
+* The last trial of a search has bit 0 set, and the decision that follows
+* keeps it or clears it. comp keeps the bit when high with swap low, and
+* when low with swap high.
+let search = 0
+foreach pad t16a t16b t8 t4
+  foreach order 0 1
+    let n = 5 * (search + 1)
+    meas tran t_last when v(strobe)=$&half rise=$&n
+    let t_q = t_last + 40n
+    meas tran q_last find v(comp) at=$&t_q
+    meas tran bit0 find v({$pad}_0) at=$&t_last
+    meas tran bit1 find v({$pad}_1) at=$&t_last
+    meas tran bit2 find v({$pad}_2) at=$&t_last
+    meas tran bit3 find v({$pad}_3) at=$&t_last
+    meas tran bit4 find v({$pad}_4) at=$&t_last
+    let trial = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half)
+    let keep = (q_last gt half)
+    if $order eq 1
+      let keep = 1 - keep
+    end
+    let code = trial - 1 + keep
+    echo "code_{$pad}_order{$order} = $&code"
+    let search = search + 1
+  end
+end
+
+* ---- Final codes and fail ------------------------------------------------------
+foreach pad t16a t16b t8 t4
+  meas tran bit0 find v({$pad}_0) at=16u
+  meas tran bit1 find v({$pad}_1) at=16u
+  meas tran bit2 find v({$pad}_2) at=16u
+  meas tran bit3 find v({$pad}_3) at=16u
+  meas tran bit4 find v({$pad}_4) at=16u
+  let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half)
+  echo "code_{$pad} = $&code"
+end
+meas tran fail_v find v(fail) at=16u
+let fail = (fail_v gt half)
+
+* ---- Pads alone against the reference state, calibration level -----------------
 meas tran v_ref  avg v(rfout) from=18.0u to=18.5u
 meas tran v_16a  avg v(rfout) from=19.5u to=20.0u
 meas tran v_16b  avg v(rfout) from=21.0u to=21.5u
@@ -95,35 +189,6 @@ let err_p8_db   = 20*log10(v_ref/v_8) - 8
 let err_p4_db   = 20*log10(v_ref/v_4) - 4
 let pad_error_db = max(max(abs(err_p16a_db), abs(err_p16b_db)), max(abs(err_p8_db), abs(err_p4_db)))
 
-* Codes and fail at the end
-meas tran b4_0 find v(t4_0) at=24.5u
-meas tran b4_1 find v(t4_1) at=24.5u
-meas tran b4_2 find v(t4_2) at=24.5u
-meas tran b4_3 find v(t4_3) at=24.5u
-meas tran b4_4 find v(t4_4) at=24.5u
-meas tran b8_0 find v(t8_0) at=24.5u
-meas tran b8_1 find v(t8_1) at=24.5u
-meas tran b8_2 find v(t8_2) at=24.5u
-meas tran b8_3 find v(t8_3) at=24.5u
-meas tran b8_4 find v(t8_4) at=24.5u
-meas tran b16a_0 find v(t16a_0) at=24.5u
-meas tran b16a_1 find v(t16a_1) at=24.5u
-meas tran b16a_2 find v(t16a_2) at=24.5u
-meas tran b16a_3 find v(t16a_3) at=24.5u
-meas tran b16a_4 find v(t16a_4) at=24.5u
-meas tran b16b_0 find v(t16b_0) at=24.5u
-meas tran b16b_1 find v(t16b_1) at=24.5u
-meas tran b16b_2 find v(t16b_2) at=24.5u
-meas tran b16b_3 find v(t16b_3) at=24.5u
-meas tran b16b_4 find v(t16b_4) at=24.5u
-meas tran fail_v find v(fail) at=24.5u
-let half = 0.5*vdd
-let code_p4   = (b4_0 gt half) + 2*(b4_1 gt half) + 4*(b4_2 gt half) + 8*(b4_3 gt half) + 16*(b4_4 gt half)
-let code_p8   = (b8_0 gt half) + 2*(b8_1 gt half) + 4*(b8_2 gt half) + 8*(b8_3 gt half) + 16*(b8_4 gt half)
-let code_p16a = (b16a_0 gt half) + 2*(b16a_1 gt half) + 4*(b16a_2 gt half) + 8*(b16a_3 gt half) + 16*(b16a_4 gt half)
-let code_p16b = (b16b_0 gt half) + 2*(b16b_1 gt half) + 4*(b16b_2 gt half) + 8*(b16b_3 gt half) + 16*(b16b_4 gt half)
-let fail = fail_v gt half
-
 echo "cal_cycles = $&cal_cycles"
 echo "pad_error_db = $&pad_error_db"
 echo "err_p16a_db = $&err_p16a_db"
@@ -133,10 +198,6 @@ echo "err_p4_db = $&err_p4_db"
 echo "tap4_error_db = $&tap4_error_db"
 echo "tap8_error_db = $&tap8_error_db"
 echo "supply_ua = $&supply_ua"
-echo "code_p16a = $&code_p16a"
-echo "code_p16b = $&code_p16b"
-echo "code_p8 = $&code_p8"
-echo "code_p4 = $&code_p4"
 echo "fail = $&fail"
 .endc
 

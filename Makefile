@@ -1,0 +1,31 @@
+# ============================================================================
+# Makefile  Build, tests and benches of lilstep
+# ============================================================================
+
+PYTHON ?= python3
+CONFIG := signoff/lilstep.toml
+
+include mk/logic.mk
+
+.PHONY: packages setup test calibrate signoff clean
+
+# ---- Set-up --------------------------------------------------------------------
+
+packages:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+setup: packages cosim
+
+# ---- Tests and benches ---------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+calibrate: setup
+	signoff sim $(CONFIG) calibrate --corner tt
+
+signoff: setup
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build
