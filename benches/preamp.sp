@@ -1,4 +1,4 @@
-preamp: gain, offset, current and settling of the preamplifier into the latch
+preamp: gain, offset, noise, current and settling of the preamplifier into the latch
 * ============================================================================
 * preamp.sp  Preamplifier loaded by the latch, mux-like source resistance
 * ============================================================================
@@ -66,6 +66,18 @@ echo "gain_cm60 = $&gain60"
 echo "gain_cm150 = $&gain150"
 echo "gain = $&gain"
 echo "offset_mv = $&offset_mv"
+
+* ---- Noise -----------------------------------------------------------------
+* ngspice has no periodic noise analysis and its devices are silent in
+* transient, so the comparator noise is an estimate from .noise: the output
+* noise of the preamplifier from 1 MHz to 10 GHz at the 60 mV balance point,
+* over the gain. The source resistors stand for the mux, whose noise counts.
+alter Vinp dc = 0.06
+alter Vinn dc = 0.06
+alter Vinp ac = 1
+noise v(outp, outn) Vinp dec 20 1meg 10g
+let noise_uv_rms = onoise_total / const.gain * 1e6
+echo "noise_uv_rms = $&noise_uv_rms"
 
 * ---- Current and settling --------------------------------------------------
 * settle_ns is the time from the step until the output stays within

@@ -23,16 +23,25 @@ XMRXP   xp   clkb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 XMRON   on   clkb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   ; outputs low hold the SR latch
 XMROP   op   clkb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
+* ---- Output buffers --------------------------------------------------------
+* Equal inverters isolate on and op from the SR latch. Its gate loads depend
+* on the held state and gave the latch a memory of 1.5 mV at its input,
+* favouring the opposite of the last decision.
+XMBNP   onb  on   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBNN   onb  on   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMBPP   opb  op   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMBPN   opb  op   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
 * ---- SR latch --------------------------------------------------------------
-* op rises when inp is above inn and sets q. Two NOR gates hold q while the
-* StrongARM outputs sit low in reset.
-XMSP1   qs1  on   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; q = NOR(on, qb)
-XMSP2   q    qb   qs1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMSN1   q    on   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMSN2   q    qb   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMRP1   qr1  op   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; qb = NOR(op, q)
-XMRP2   qb   q    qr1  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMRN1   qb   op   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMRN2   qb   q    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* op rises when inp is above inn, so opb falls and sets q. Both buffer
+* outputs sit high in reset and the NAND pair holds q.
+XMSP1   q    opb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; q = NAND(opb, qb)
+XMSP2   q    qb   vdd  vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1   ; wider, so the operating point picks q high
+XMSN1   q    opb  qs1  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMSN2   qs1  qb   vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMRP1   qb   onb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; qb = NAND(onb, q)
+XMRP2   qb   q    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMRN1   qb   onb  qr1  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMRN2   qr1  q    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 .ends latch

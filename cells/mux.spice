@@ -7,6 +7,8 @@
 * ---- Control buffers -------------------------------------------------------
 XMENP   enb  en   vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1   ; minimum inverters
 XMENN   enb  en   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMEAP   ena  enb  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMEAN   ena  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMSWP   swb  swap vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
 XMSWN   swb  swap vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMSLP   s8b  sel8 vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
@@ -49,11 +51,19 @@ XMT8P   tap8 pk8b tap  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMT4N   tap4 pk4  tap  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XMT4P   tap4 pk4b tap  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
+* ---- Input enable ----------------------------------------------------------
+* vin passes one gate matched to the tap select, so both preamp inputs see two
+* gates in series. With one gate on the vin side, the strobe kick that the
+* preamp's Cgd brings back to its inputs was 4 mV larger on the tap side for
+* 0.5 ns and moved the decision threshold by 0.5 mV with the tap side.
+XMVEN   vin  ena  vinx vss  sg13_lv_nmos w=1u    l=0.13u ng=1   ; the one gate the RF line sees off
+XMVEP   vin  enb  vinx vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+
 * ---- Swap ------------------------------------------------------------------
-XMVPN   vin  str  inp  vss  sg13_lv_nmos w=1u    l=0.13u ng=1   ; small, the RF line sees it off
-XMVPP   vin  strb inp  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMVNN   vin  crs  inn  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XMVNP   vin  crsb inn  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMVPN   vinx str  inp  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMVPP   vinx strb inp  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMVNN   vinx crs  inn  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMVNP   vinx crsb inn  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMTNN   tap  str  inn  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XMTNP   tap  strb inn  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMTPN   tap  crs  inp  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
@@ -63,5 +73,6 @@ XMTPP   tap  crsb inp  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMCLP   inp  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   ; preamp inputs low while disabled
 XMCLN   inn  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMCLT   tap  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMCLV   vinx enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 .ends mux

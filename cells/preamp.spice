@@ -13,19 +13,36 @@ XMND    pdb  pd   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * current sits at its maximum against the reference current and follows kT/q.
 * The tail then holds gm times the load resistance, and the load drop, nearly
 * constant over supply, process and temperature.
-XMREF   bias ref  vdd  vdd  sg13_lv_pmos w=50u   l=1u    ng=10  ; weak inversion, 5 um fingers
+XMREF   bias ref  vdd  vdd  sg13_lv_pmos w=25u   l=0.5u  ng=5  ; weak inversion, 5 um fingers
 XRPEAK  bias ref  vss       rppd         w=1u    l=28.58u b=0   ; 7.5 kohm, peak near 8 uA
 XRREF   ref  sink vss       rppd         w=0.5u  l=192u  b=0    ; 100 kohm, 6 to 10 uA reference
 XMSINK  sink pdb  vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=2   ; 0.1 kohm, opens in power-down
 XMOFF   bias pdb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the tail off in power-down
+XCBIAS  bias vdd  cap_cmim w=30u l=30u                           ; 1.35 pF, tail kicks fade below 0.1 mV
 
-* ---- Tail and input pair ---------------------------------------------------
-XMTAIL  tail bias vdd  vdd  sg13_lv_pmos w=180u  l=1u    ng=18  ; 8 uA at 27 C, 10 um fingers
-XMINP   outn inp  tail vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8   ; deep weak inversion, 40 um2 for offset
-XMINN   outp inn  tail vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8   ; well at vdd raises |Vt| for headroom
+* ---- First stage -----------------------------------------------------------
+XMTAIL  tail bias vdd  vdd  sg13_lv_pmos w=340u  l=0.5u  ng=34  ; 30 uA at 27 C, 10 um fingers
+XMINP   mn   inp  tail vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8   ; weak inversion, 40 um2 for offset
+XMINN   mp   inn  tail vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8   ; well at vdd raises |Vt| for headroom
+XRLP    mn   vss  vss       rppd         w=0.5u  l=30.61u b=0   ; 15.9 kohm, 0.24 V drop at 85 C
+XRLN    mp   vss  vss       rppd         w=0.5u  l=30.61u b=0
 
-* ---- Loads -----------------------------------------------------------------
-XRLP    outn vss  vss       rppd         w=0.5u  l=136.3u b=0   ; 71 kohm, 0.28 V drop at 85 C
-XRLN    outp vss  vss       rppd         w=0.5u  l=136.3u b=0
+* ---- Second stage ----------------------------------------------------------
+* The latch's strobe lifts its inputs by about 0.2 V for a nanosecond. On the
+* first stage's outputs that kick came back through Cgd to the inputs, where
+* the tap side and the vin side recover at different rates, and moved the
+* decision threshold by 0.2 mV with the tap side. The second stage keeps it
+* off the first stage.
+XMTAIL2 tail2 bias vdd vdd  sg13_lv_pmos w=340u  l=0.5u  ng=34  ; 30 uA, same mirror
+XMINP2  outn mp   tail2 tail2 sg13_lv_pmos w=20u l=0.5u  ng=4   ; well on the source for headroom
+XMINN2  outp mn   tail2 tail2 sg13_lv_pmos w=20u l=0.5u  ng=4
+XRLP2   outn vss  vss       rppd         w=0.5u  l=30.61u b=0   ; 15.9 kohm
+XRLN2   outp vss  vss       rppd         w=0.5u  l=30.61u b=0
+
+* ---- Output filter ---------------------------------------------------------
+* 50 fF a side keeps the input-referred noise of .noise under 140 uV, at the
+* cost of about 2 ns of settling.
+XCOP    outp vss  cap_cmim w=5.77u l=5.77u
+XCON    outn vss  cap_cmim w=5.77u l=5.77u
 
 .ends preamp

@@ -4,25 +4,87 @@
 
 .subckt refdiv vin tap4 tap8 sample share vdd vss
 
-* ---- Control buffers -------------------------------------------------------
-XMSAP1  smpb sample vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1   ; first stage, light input load
-XMSAN1  smpb sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMSAP2  smp  smpb vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=2   ; 1 ns edge into four gates
-XMSAN2  smp  smpb vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-XMSHP1  shrb share vdd vdd sg13_lv_pmos w=1u    l=0.13u ng=1
-XMSHN1  shrb share vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMSHP2  shr  shrb vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1   ; drives two share gates
-XMSHN2  shr  shrb vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+* ---- Sample buffers --------------------------------------------------------
+XMSAP1  smpb   sample vdd    vdd  sg13_lv_pmos w=1u     l=0.13u ng=1        ; first stage, light input load
+XMSAN1  smpb   sample vss    vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1
+XMSAP2  smp    smpb   vdd    vdd  sg13_lv_pmos w=4u     l=0.13u ng=2        ; 1 ns edge into the sampling gates
+XMSAN2  smp    smpb   vss    vss  sg13_lv_nmos w=2u     l=0.13u ng=1
 
-* ---- Switches --------------------------------------------------------------
-XMS8    s8   smp  vin  vss  sg13_lv_nmos w=2u    l=0.13u ng=2   ; 0.2 kohm, tracks vin in 50 ns
-XMS4    s4   smp  vin  vss  sg13_lv_nmos w=2u    l=0.13u ng=2
-XMC8    tap8 smp  vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=2   ; clears tap and preamp input
-XMC4    tap4 smp  vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=2
-XMH8    s8   shr  tap8 vss  sg13_lv_nmos w=1u    l=0.13u ng=1   ; 0.6 kohm, shares within 50 ns
-XMH4    s4   shr  tap4 vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+* ---- Share buffers ---------------------------------------------------------
+XMSHP1  shrb   share  vdd    vdd  sg13_lv_pmos w=1u     l=0.13u ng=1
+XMSHN1  shrb   share  vss    vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1
+XMSHP2  shr1   shrb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMSHN2  shr1   shrb   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMSHP3  shr2   shr1   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMSHN3  shr2   shr1   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMSHP4  shr    shr2   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1        ; closes the share gates after clear and iso open
+XMSHN4  shr    shr2   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1
 
-* ---- Sampling capacitors of tap8, 66 units ------------------------------------
+* ---- Port phases -----------------------------------------------------------
+* late rises about 40 ns after share. Until then the ports follow vin
+* (early), and from then on they join the shared capacitors (iso). iso is low
+* while share is low, so the sharing capacitors clear without the port, and
+* it rises only once the vin switches have opened.
+XRDLY   shr  dly  vss       rppd         w=0.5u  l=194.3u b=0               ; 100 kohm
+XCDLY   dly  vss  cap_cmim  w=20u l=20u                                     ; 0.6 pF, 60 ns
+XMDLR   dly    shrb   vss    vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1        ; fast reset while share is low
+XMLTP1  ltb    dly    vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMLTN1  ltb    dly    vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMLTP2  late   ltb    vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMLTN2  late   ltb    vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMERP1  er1    shrb   vdd    vdd  sg13_lv_pmos w=1u     l=0.13u ng=1        ; early = NOR(shrb, late), buffered
+XMERP2  er     late   er1    vdd  sg13_lv_pmos w=1u     l=0.13u ng=1
+XMERN1  er     shrb   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMERN2  er     late   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMEBP   erb    er     vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMEBN   erb    er     vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMEDP   early  erb    vdd    vdd  sg13_lv_pmos w=0.6u   l=0.5u  ng=1        ; slow edge, see below
+XMEDN   early  erb    vss    vss  sg13_lv_nmos w=0.3u   l=0.5u  ng=1
+XMEXP   earlyb early  vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMEXN   earlyb early  vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMIP1   isob   share  vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1        ; isob = NAND(share, late, earlyb)
+XMIP2   isob   late   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMIP3   isob   earlyb vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMIN1   isob   share  in1    vss  sg13_lv_nmos w=0.9u   l=0.13u ng=1
+XMIN2   in1    late   in2    vss  sg13_lv_nmos w=0.9u   l=0.13u ng=1
+XMIN3   in2    earlyb vss    vss  sg13_lv_nmos w=0.9u   l=0.13u ng=1
+XMIBP   iso    isob   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMIBN   iso    isob   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+
+* ---- Sampling, clearing and sharing ----------------------------------------
+* The sampling time constants are under 5.5 ns at ss_hot, so the 48 ns phase
+* settles from the last tap to 1e-4. The sharing capacitors clear for the
+* whole cycle that share is low, through switches half as wide as a clear on
+* the sample pulse would need, which halves their charge on the tap. The
+* unit counts below absorb the charge that is left, about 0.015 dB.
+XMS8    s8     smp    vin    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=2
+XMS4    s4     smp    vin    vss  sg13_lv_nmos w=2.5u   l=0.13u ng=2
+XMC8    h8     shrb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1
+XMC4    h4     shrb   vss    vss  sg13_lv_nmos w=0.75u  l=0.13u ng=1
+XMH8    s8     shr    h8     vss  sg13_lv_nmos w=1u     l=0.13u ng=1
+XMH4    s4     shr    h4     vss  sg13_lv_nmos w=1u     l=0.13u ng=1
+
+* ---- Ports -----------------------------------------------------------------
+* The mux and the preamp gate behind a port hold about 0.4 pF, and their
+* charge moves with corner and with the other preamp input. The port follows
+* vin until both preamp inputs sit at the pad level, and then joins the
+* shared capacitors. The tap moves toward vin by the port's share of the
+* capacitance, which never changes the sign of vin - tap.
+XMI8    h8     iso    tap8   vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1
+XMI4    h4     iso    tap4   vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1
+* early falls over about half a nanosecond: with a 0.1 ns edge the kit's MOS
+* model stopped on 'timestep too small' at vin as these switches opened.
+XMV     vt     early  vin    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1        ; the one switch on vin
+XMV8    tap8   early  vt     vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1
+XMV4    tap4   early  vt     vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1
+
+* The ports and vt are held at vss while share is low, so no node of the
+* cell floats at the operating point.
+XMQ8    tap8   shrb   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMQ4    tap4   shrb   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMQV    vt     shrb   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+
+* ---- Sampling capacitors of tap8, 25 units -----------------------------------
 XCS8001 s8   vss  cap_cmim w=10u l=10u
 XCS8002 s8   vss  cap_cmim w=10u l=10u
 XCS8003 s8   vss  cap_cmim w=10u l=10u
@@ -48,151 +110,48 @@ XCS8022 s8   vss  cap_cmim w=10u l=10u
 XCS8023 s8   vss  cap_cmim w=10u l=10u
 XCS8024 s8   vss  cap_cmim w=10u l=10u
 XCS8025 s8   vss  cap_cmim w=10u l=10u
-XCS8026 s8   vss  cap_cmim w=10u l=10u
-XCS8027 s8   vss  cap_cmim w=10u l=10u
-XCS8028 s8   vss  cap_cmim w=10u l=10u
-XCS8029 s8   vss  cap_cmim w=10u l=10u
-XCS8030 s8   vss  cap_cmim w=10u l=10u
-XCS8031 s8   vss  cap_cmim w=10u l=10u
-XCS8032 s8   vss  cap_cmim w=10u l=10u
-XCS8033 s8   vss  cap_cmim w=10u l=10u
-XCS8034 s8   vss  cap_cmim w=10u l=10u
-XCS8035 s8   vss  cap_cmim w=10u l=10u
-XCS8036 s8   vss  cap_cmim w=10u l=10u
-XCS8037 s8   vss  cap_cmim w=10u l=10u
-XCS8038 s8   vss  cap_cmim w=10u l=10u
-XCS8039 s8   vss  cap_cmim w=10u l=10u
-XCS8040 s8   vss  cap_cmim w=10u l=10u
-XCS8041 s8   vss  cap_cmim w=10u l=10u
-XCS8042 s8   vss  cap_cmim w=10u l=10u
-XCS8043 s8   vss  cap_cmim w=10u l=10u
-XCS8044 s8   vss  cap_cmim w=10u l=10u
-XCS8045 s8   vss  cap_cmim w=10u l=10u
-XCS8046 s8   vss  cap_cmim w=10u l=10u
-XCS8047 s8   vss  cap_cmim w=10u l=10u
-XCS8048 s8   vss  cap_cmim w=10u l=10u
-XCS8049 s8   vss  cap_cmim w=10u l=10u
-XCS8050 s8   vss  cap_cmim w=10u l=10u
-XCS8051 s8   vss  cap_cmim w=10u l=10u
-XCS8052 s8   vss  cap_cmim w=10u l=10u
-XCS8053 s8   vss  cap_cmim w=10u l=10u
-XCS8054 s8   vss  cap_cmim w=10u l=10u
-XCS8055 s8   vss  cap_cmim w=10u l=10u
-XCS8056 s8   vss  cap_cmim w=10u l=10u
-XCS8057 s8   vss  cap_cmim w=10u l=10u
-XCS8058 s8   vss  cap_cmim w=10u l=10u
-XCS8059 s8   vss  cap_cmim w=10u l=10u
-XCS8060 s8   vss  cap_cmim w=10u l=10u
-XCS8061 s8   vss  cap_cmim w=10u l=10u
-XCS8062 s8   vss  cap_cmim w=10u l=10u
-XCS8063 s8   vss  cap_cmim w=10u l=10u
-XCS8064 s8   vss  cap_cmim w=10u l=10u
-XCS8065 s8   vss  cap_cmim w=10u l=10u
-XCS8066 s8   vss  cap_cmim w=10u l=10u
 
-* ---- Sharing capacitors of tap8, 100 units ------------------------------------
-XCH8001 tap8 vss  cap_cmim w=10u l=10u
-XCH8002 tap8 vss  cap_cmim w=10u l=10u
-XCH8003 tap8 vss  cap_cmim w=10u l=10u
-XCH8004 tap8 vss  cap_cmim w=10u l=10u
-XCH8005 tap8 vss  cap_cmim w=10u l=10u
-XCH8006 tap8 vss  cap_cmim w=10u l=10u
-XCH8007 tap8 vss  cap_cmim w=10u l=10u
-XCH8008 tap8 vss  cap_cmim w=10u l=10u
-XCH8009 tap8 vss  cap_cmim w=10u l=10u
-XCH8010 tap8 vss  cap_cmim w=10u l=10u
-XCH8011 tap8 vss  cap_cmim w=10u l=10u
-XCH8012 tap8 vss  cap_cmim w=10u l=10u
-XCH8013 tap8 vss  cap_cmim w=10u l=10u
-XCH8014 tap8 vss  cap_cmim w=10u l=10u
-XCH8015 tap8 vss  cap_cmim w=10u l=10u
-XCH8016 tap8 vss  cap_cmim w=10u l=10u
-XCH8017 tap8 vss  cap_cmim w=10u l=10u
-XCH8018 tap8 vss  cap_cmim w=10u l=10u
-XCH8019 tap8 vss  cap_cmim w=10u l=10u
-XCH8020 tap8 vss  cap_cmim w=10u l=10u
-XCH8021 tap8 vss  cap_cmim w=10u l=10u
-XCH8022 tap8 vss  cap_cmim w=10u l=10u
-XCH8023 tap8 vss  cap_cmim w=10u l=10u
-XCH8024 tap8 vss  cap_cmim w=10u l=10u
-XCH8025 tap8 vss  cap_cmim w=10u l=10u
-XCH8026 tap8 vss  cap_cmim w=10u l=10u
-XCH8027 tap8 vss  cap_cmim w=10u l=10u
-XCH8028 tap8 vss  cap_cmim w=10u l=10u
-XCH8029 tap8 vss  cap_cmim w=10u l=10u
-XCH8030 tap8 vss  cap_cmim w=10u l=10u
-XCH8031 tap8 vss  cap_cmim w=10u l=10u
-XCH8032 tap8 vss  cap_cmim w=10u l=10u
-XCH8033 tap8 vss  cap_cmim w=10u l=10u
-XCH8034 tap8 vss  cap_cmim w=10u l=10u
-XCH8035 tap8 vss  cap_cmim w=10u l=10u
-XCH8036 tap8 vss  cap_cmim w=10u l=10u
-XCH8037 tap8 vss  cap_cmim w=10u l=10u
-XCH8038 tap8 vss  cap_cmim w=10u l=10u
-XCH8039 tap8 vss  cap_cmim w=10u l=10u
-XCH8040 tap8 vss  cap_cmim w=10u l=10u
-XCH8041 tap8 vss  cap_cmim w=10u l=10u
-XCH8042 tap8 vss  cap_cmim w=10u l=10u
-XCH8043 tap8 vss  cap_cmim w=10u l=10u
-XCH8044 tap8 vss  cap_cmim w=10u l=10u
-XCH8045 tap8 vss  cap_cmim w=10u l=10u
-XCH8046 tap8 vss  cap_cmim w=10u l=10u
-XCH8047 tap8 vss  cap_cmim w=10u l=10u
-XCH8048 tap8 vss  cap_cmim w=10u l=10u
-XCH8049 tap8 vss  cap_cmim w=10u l=10u
-XCH8050 tap8 vss  cap_cmim w=10u l=10u
-XCH8051 tap8 vss  cap_cmim w=10u l=10u
-XCH8052 tap8 vss  cap_cmim w=10u l=10u
-XCH8053 tap8 vss  cap_cmim w=10u l=10u
-XCH8054 tap8 vss  cap_cmim w=10u l=10u
-XCH8055 tap8 vss  cap_cmim w=10u l=10u
-XCH8056 tap8 vss  cap_cmim w=10u l=10u
-XCH8057 tap8 vss  cap_cmim w=10u l=10u
-XCH8058 tap8 vss  cap_cmim w=10u l=10u
-XCH8059 tap8 vss  cap_cmim w=10u l=10u
-XCH8060 tap8 vss  cap_cmim w=10u l=10u
-XCH8061 tap8 vss  cap_cmim w=10u l=10u
-XCH8062 tap8 vss  cap_cmim w=10u l=10u
-XCH8063 tap8 vss  cap_cmim w=10u l=10u
-XCH8064 tap8 vss  cap_cmim w=10u l=10u
-XCH8065 tap8 vss  cap_cmim w=10u l=10u
-XCH8066 tap8 vss  cap_cmim w=10u l=10u
-XCH8067 tap8 vss  cap_cmim w=10u l=10u
-XCH8068 tap8 vss  cap_cmim w=10u l=10u
-XCH8069 tap8 vss  cap_cmim w=10u l=10u
-XCH8070 tap8 vss  cap_cmim w=10u l=10u
-XCH8071 tap8 vss  cap_cmim w=10u l=10u
-XCH8072 tap8 vss  cap_cmim w=10u l=10u
-XCH8073 tap8 vss  cap_cmim w=10u l=10u
-XCH8074 tap8 vss  cap_cmim w=10u l=10u
-XCH8075 tap8 vss  cap_cmim w=10u l=10u
-XCH8076 tap8 vss  cap_cmim w=10u l=10u
-XCH8077 tap8 vss  cap_cmim w=10u l=10u
-XCH8078 tap8 vss  cap_cmim w=10u l=10u
-XCH8079 tap8 vss  cap_cmim w=10u l=10u
-XCH8080 tap8 vss  cap_cmim w=10u l=10u
-XCH8081 tap8 vss  cap_cmim w=10u l=10u
-XCH8082 tap8 vss  cap_cmim w=10u l=10u
-XCH8083 tap8 vss  cap_cmim w=10u l=10u
-XCH8084 tap8 vss  cap_cmim w=10u l=10u
-XCH8085 tap8 vss  cap_cmim w=10u l=10u
-XCH8086 tap8 vss  cap_cmim w=10u l=10u
-XCH8087 tap8 vss  cap_cmim w=10u l=10u
-XCH8088 tap8 vss  cap_cmim w=10u l=10u
-XCH8089 tap8 vss  cap_cmim w=10u l=10u
-XCH8090 tap8 vss  cap_cmim w=10u l=10u
-XCH8091 tap8 vss  cap_cmim w=10u l=10u
-XCH8092 tap8 vss  cap_cmim w=10u l=10u
-XCH8093 tap8 vss  cap_cmim w=10u l=10u
-XCH8094 tap8 vss  cap_cmim w=10u l=10u
-XCH8095 tap8 vss  cap_cmim w=10u l=10u
-XCH8096 tap8 vss  cap_cmim w=10u l=10u
-XCH8097 tap8 vss  cap_cmim w=10u l=10u
-XCH8098 tap8 vss  cap_cmim w=10u l=10u
-XCH8099 tap8 vss  cap_cmim w=10u l=10u
-XCH8100 tap8 vss  cap_cmim w=10u l=10u
+* ---- Sharing capacitors of tap8, 38 units ------------------------------------
+XCH8001 h8   vss  cap_cmim w=10u l=10u
+XCH8002 h8   vss  cap_cmim w=10u l=10u
+XCH8003 h8   vss  cap_cmim w=10u l=10u
+XCH8004 h8   vss  cap_cmim w=10u l=10u
+XCH8005 h8   vss  cap_cmim w=10u l=10u
+XCH8006 h8   vss  cap_cmim w=10u l=10u
+XCH8007 h8   vss  cap_cmim w=10u l=10u
+XCH8008 h8   vss  cap_cmim w=10u l=10u
+XCH8009 h8   vss  cap_cmim w=10u l=10u
+XCH8010 h8   vss  cap_cmim w=10u l=10u
+XCH8011 h8   vss  cap_cmim w=10u l=10u
+XCH8012 h8   vss  cap_cmim w=10u l=10u
+XCH8013 h8   vss  cap_cmim w=10u l=10u
+XCH8014 h8   vss  cap_cmim w=10u l=10u
+XCH8015 h8   vss  cap_cmim w=10u l=10u
+XCH8016 h8   vss  cap_cmim w=10u l=10u
+XCH8017 h8   vss  cap_cmim w=10u l=10u
+XCH8018 h8   vss  cap_cmim w=10u l=10u
+XCH8019 h8   vss  cap_cmim w=10u l=10u
+XCH8020 h8   vss  cap_cmim w=10u l=10u
+XCH8021 h8   vss  cap_cmim w=10u l=10u
+XCH8022 h8   vss  cap_cmim w=10u l=10u
+XCH8023 h8   vss  cap_cmim w=10u l=10u
+XCH8024 h8   vss  cap_cmim w=10u l=10u
+XCH8025 h8   vss  cap_cmim w=10u l=10u
+XCH8026 h8   vss  cap_cmim w=10u l=10u
+XCH8027 h8   vss  cap_cmim w=10u l=10u
+XCH8028 h8   vss  cap_cmim w=10u l=10u
+XCH8029 h8   vss  cap_cmim w=10u l=10u
+XCH8030 h8   vss  cap_cmim w=10u l=10u
+XCH8031 h8   vss  cap_cmim w=10u l=10u
+XCH8032 h8   vss  cap_cmim w=10u l=10u
+XCH8033 h8   vss  cap_cmim w=10u l=10u
+XCH8034 h8   vss  cap_cmim w=10u l=10u
+XCH8035 h8   vss  cap_cmim w=10u l=10u
+XCH8036 h8   vss  cap_cmim w=10u l=10u
+XCH8037 h8   vss  cap_cmim w=10u l=10u
+XCH8038 h8   vss  cap_cmim w=10u l=10u
 
-* ---- Sampling capacitors of tap4, 105 units -----------------------------------
+* ---- Sampling capacitors of tap4, 51 units -----------------------------------
 XCS4001 s4   vss  cap_cmim w=10u l=10u
 XCS4002 s4   vss  cap_cmim w=10u l=10u
 XCS4003 s4   vss  cap_cmim w=10u l=10u
@@ -244,132 +203,48 @@ XCS4048 s4   vss  cap_cmim w=10u l=10u
 XCS4049 s4   vss  cap_cmim w=10u l=10u
 XCS4050 s4   vss  cap_cmim w=10u l=10u
 XCS4051 s4   vss  cap_cmim w=10u l=10u
-XCS4052 s4   vss  cap_cmim w=10u l=10u
-XCS4053 s4   vss  cap_cmim w=10u l=10u
-XCS4054 s4   vss  cap_cmim w=10u l=10u
-XCS4055 s4   vss  cap_cmim w=10u l=10u
-XCS4056 s4   vss  cap_cmim w=10u l=10u
-XCS4057 s4   vss  cap_cmim w=10u l=10u
-XCS4058 s4   vss  cap_cmim w=10u l=10u
-XCS4059 s4   vss  cap_cmim w=10u l=10u
-XCS4060 s4   vss  cap_cmim w=10u l=10u
-XCS4061 s4   vss  cap_cmim w=10u l=10u
-XCS4062 s4   vss  cap_cmim w=10u l=10u
-XCS4063 s4   vss  cap_cmim w=10u l=10u
-XCS4064 s4   vss  cap_cmim w=10u l=10u
-XCS4065 s4   vss  cap_cmim w=10u l=10u
-XCS4066 s4   vss  cap_cmim w=10u l=10u
-XCS4067 s4   vss  cap_cmim w=10u l=10u
-XCS4068 s4   vss  cap_cmim w=10u l=10u
-XCS4069 s4   vss  cap_cmim w=10u l=10u
-XCS4070 s4   vss  cap_cmim w=10u l=10u
-XCS4071 s4   vss  cap_cmim w=10u l=10u
-XCS4072 s4   vss  cap_cmim w=10u l=10u
-XCS4073 s4   vss  cap_cmim w=10u l=10u
-XCS4074 s4   vss  cap_cmim w=10u l=10u
-XCS4075 s4   vss  cap_cmim w=10u l=10u
-XCS4076 s4   vss  cap_cmim w=10u l=10u
-XCS4077 s4   vss  cap_cmim w=10u l=10u
-XCS4078 s4   vss  cap_cmim w=10u l=10u
-XCS4079 s4   vss  cap_cmim w=10u l=10u
-XCS4080 s4   vss  cap_cmim w=10u l=10u
-XCS4081 s4   vss  cap_cmim w=10u l=10u
-XCS4082 s4   vss  cap_cmim w=10u l=10u
-XCS4083 s4   vss  cap_cmim w=10u l=10u
-XCS4084 s4   vss  cap_cmim w=10u l=10u
-XCS4085 s4   vss  cap_cmim w=10u l=10u
-XCS4086 s4   vss  cap_cmim w=10u l=10u
-XCS4087 s4   vss  cap_cmim w=10u l=10u
-XCS4088 s4   vss  cap_cmim w=10u l=10u
-XCS4089 s4   vss  cap_cmim w=10u l=10u
-XCS4090 s4   vss  cap_cmim w=10u l=10u
-XCS4091 s4   vss  cap_cmim w=10u l=10u
-XCS4092 s4   vss  cap_cmim w=10u l=10u
-XCS4093 s4   vss  cap_cmim w=10u l=10u
-XCS4094 s4   vss  cap_cmim w=10u l=10u
-XCS4095 s4   vss  cap_cmim w=10u l=10u
-XCS4096 s4   vss  cap_cmim w=10u l=10u
-XCS4097 s4   vss  cap_cmim w=10u l=10u
-XCS4098 s4   vss  cap_cmim w=10u l=10u
-XCS4099 s4   vss  cap_cmim w=10u l=10u
-XCS4100 s4   vss  cap_cmim w=10u l=10u
-XCS4101 s4   vss  cap_cmim w=10u l=10u
-XCS4102 s4   vss  cap_cmim w=10u l=10u
-XCS4103 s4   vss  cap_cmim w=10u l=10u
-XCS4104 s4   vss  cap_cmim w=10u l=10u
-XCS4105 s4   vss  cap_cmim w=10u l=10u
 
-* ---- Sharing capacitors of tap4, 62 units -------------------------------------
-XCH4001 tap4 vss  cap_cmim w=10u l=10u
-XCH4002 tap4 vss  cap_cmim w=10u l=10u
-XCH4003 tap4 vss  cap_cmim w=10u l=10u
-XCH4004 tap4 vss  cap_cmim w=10u l=10u
-XCH4005 tap4 vss  cap_cmim w=10u l=10u
-XCH4006 tap4 vss  cap_cmim w=10u l=10u
-XCH4007 tap4 vss  cap_cmim w=10u l=10u
-XCH4008 tap4 vss  cap_cmim w=10u l=10u
-XCH4009 tap4 vss  cap_cmim w=10u l=10u
-XCH4010 tap4 vss  cap_cmim w=10u l=10u
-XCH4011 tap4 vss  cap_cmim w=10u l=10u
-XCH4012 tap4 vss  cap_cmim w=10u l=10u
-XCH4013 tap4 vss  cap_cmim w=10u l=10u
-XCH4014 tap4 vss  cap_cmim w=10u l=10u
-XCH4015 tap4 vss  cap_cmim w=10u l=10u
-XCH4016 tap4 vss  cap_cmim w=10u l=10u
-XCH4017 tap4 vss  cap_cmim w=10u l=10u
-XCH4018 tap4 vss  cap_cmim w=10u l=10u
-XCH4019 tap4 vss  cap_cmim w=10u l=10u
-XCH4020 tap4 vss  cap_cmim w=10u l=10u
-XCH4021 tap4 vss  cap_cmim w=10u l=10u
-XCH4022 tap4 vss  cap_cmim w=10u l=10u
-XCH4023 tap4 vss  cap_cmim w=10u l=10u
-XCH4024 tap4 vss  cap_cmim w=10u l=10u
-XCH4025 tap4 vss  cap_cmim w=10u l=10u
-XCH4026 tap4 vss  cap_cmim w=10u l=10u
-XCH4027 tap4 vss  cap_cmim w=10u l=10u
-XCH4028 tap4 vss  cap_cmim w=10u l=10u
-XCH4029 tap4 vss  cap_cmim w=10u l=10u
-XCH4030 tap4 vss  cap_cmim w=10u l=10u
-XCH4031 tap4 vss  cap_cmim w=10u l=10u
-XCH4032 tap4 vss  cap_cmim w=10u l=10u
-XCH4033 tap4 vss  cap_cmim w=10u l=10u
-XCH4034 tap4 vss  cap_cmim w=10u l=10u
-XCH4035 tap4 vss  cap_cmim w=10u l=10u
-XCH4036 tap4 vss  cap_cmim w=10u l=10u
-XCH4037 tap4 vss  cap_cmim w=10u l=10u
-XCH4038 tap4 vss  cap_cmim w=10u l=10u
-XCH4039 tap4 vss  cap_cmim w=10u l=10u
-XCH4040 tap4 vss  cap_cmim w=10u l=10u
-XCH4041 tap4 vss  cap_cmim w=10u l=10u
-XCH4042 tap4 vss  cap_cmim w=10u l=10u
-XCH4043 tap4 vss  cap_cmim w=10u l=10u
-XCH4044 tap4 vss  cap_cmim w=10u l=10u
-XCH4045 tap4 vss  cap_cmim w=10u l=10u
-XCH4046 tap4 vss  cap_cmim w=10u l=10u
-XCH4047 tap4 vss  cap_cmim w=10u l=10u
-XCH4048 tap4 vss  cap_cmim w=10u l=10u
-XCH4049 tap4 vss  cap_cmim w=10u l=10u
-XCH4050 tap4 vss  cap_cmim w=10u l=10u
-XCH4051 tap4 vss  cap_cmim w=10u l=10u
-XCH4052 tap4 vss  cap_cmim w=10u l=10u
-XCH4053 tap4 vss  cap_cmim w=10u l=10u
-XCH4054 tap4 vss  cap_cmim w=10u l=10u
-XCH4055 tap4 vss  cap_cmim w=10u l=10u
-XCH4056 tap4 vss  cap_cmim w=10u l=10u
-XCH4057 tap4 vss  cap_cmim w=10u l=10u
-XCH4058 tap4 vss  cap_cmim w=10u l=10u
-XCH4059 tap4 vss  cap_cmim w=10u l=10u
-XCH4060 tap4 vss  cap_cmim w=10u l=10u
-XCH4061 tap4 vss  cap_cmim w=10u l=10u
-XCH4062 tap4 vss  cap_cmim w=10u l=10u
+* ---- Sharing capacitors of tap4, 30 units ------------------------------------
+XCH4001 h4   vss  cap_cmim w=10u l=10u
+XCH4002 h4   vss  cap_cmim w=10u l=10u
+XCH4003 h4   vss  cap_cmim w=10u l=10u
+XCH4004 h4   vss  cap_cmim w=10u l=10u
+XCH4005 h4   vss  cap_cmim w=10u l=10u
+XCH4006 h4   vss  cap_cmim w=10u l=10u
+XCH4007 h4   vss  cap_cmim w=10u l=10u
+XCH4008 h4   vss  cap_cmim w=10u l=10u
+XCH4009 h4   vss  cap_cmim w=10u l=10u
+XCH4010 h4   vss  cap_cmim w=10u l=10u
+XCH4011 h4   vss  cap_cmim w=10u l=10u
+XCH4012 h4   vss  cap_cmim w=10u l=10u
+XCH4013 h4   vss  cap_cmim w=10u l=10u
+XCH4014 h4   vss  cap_cmim w=10u l=10u
+XCH4015 h4   vss  cap_cmim w=10u l=10u
+XCH4016 h4   vss  cap_cmim w=10u l=10u
+XCH4017 h4   vss  cap_cmim w=10u l=10u
+XCH4018 h4   vss  cap_cmim w=10u l=10u
+XCH4019 h4   vss  cap_cmim w=10u l=10u
+XCH4020 h4   vss  cap_cmim w=10u l=10u
+XCH4021 h4   vss  cap_cmim w=10u l=10u
+XCH4022 h4   vss  cap_cmim w=10u l=10u
+XCH4023 h4   vss  cap_cmim w=10u l=10u
+XCH4024 h4   vss  cap_cmim w=10u l=10u
+XCH4025 h4   vss  cap_cmim w=10u l=10u
+XCH4026 h4   vss  cap_cmim w=10u l=10u
+XCH4027 h4   vss  cap_cmim w=10u l=10u
+XCH4028 h4   vss  cap_cmim w=10u l=10u
+XCH4029 h4   vss  cap_cmim w=10u l=10u
+XCH4030 h4   vss  cap_cmim w=10u l=10u
 
 * ---- Estimated parasitics -------------------------------------------------
-* Top plates carry 0.5 fF a unit with their straps. Bottom plates sit on vss,
-* so their capacitance to the substrate shares no charge. The tap wires run
-* to the mux.
-CPS8    s8   vss  38.0f
-CPH8    tap8 vss  60.0f
-CPS4    s4   vss  57.5f
-CPH4    tap4 vss  41.0f
+* Top plates carry 0.5 fF a unit with their straps, and each array 5 fF of
+* wire to its switches. Bottom plates sit on vss, so their capacitance to the
+* substrate shares no charge. The port wires run to the mux.
+CPS8    s8   vss  17.5f
+CPH8    h8   vss  24.0f
+CPS4    s4   vss  30.5f
+CPH4    h4   vss  20.0f
+CPT8    tap8 vss  10.0f
+CPT4    tap4 vss  10.0f
 
 .ends refdiv
