@@ -142,37 +142,37 @@ let tap4_error_db = 20 * log10(tap4_v / vref4) + 4.025
 * keeps it or clears it. comp keeps the bit when high with swap low, and
 * when low with swap high.
 let search = 0
-foreach pad t16a t16b t8 t4
+foreach pad 16a 16b 8 4
   foreach order 0 1
     let n = 5 * (search + 1)
     meas tran t_last when v(strobe)=$&half rise=$&n
     let t_q = t_last + 40n
     meas tran q_last find v(comp) at=$&t_q
-    meas tran bit0 find v({$pad}_0) at=$&t_last
-    meas tran bit1 find v({$pad}_1) at=$&t_last
-    meas tran bit2 find v({$pad}_2) at=$&t_last
-    meas tran bit3 find v({$pad}_3) at=$&t_last
-    meas tran bit4 find v({$pad}_4) at=$&t_last
+    meas tran bit0 find v(t{$pad}_0) at=$&t_last
+    meas tran bit1 find v(t{$pad}_1) at=$&t_last
+    meas tran bit2 find v(t{$pad}_2) at=$&t_last
+    meas tran bit3 find v(t{$pad}_3) at=$&t_last
+    meas tran bit4 find v(t{$pad}_4) at=$&t_last
     let trial = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half)
     let keep = (q_last gt half)
     if $order eq 1
       let keep = 1 - keep
     end
     let code = trial - 1 + keep
-    echo "code_{$pad}_order{$order} = $&code"
+    echo "code_p{$pad}_order{$order} = $&code"
     let search = search + 1
   end
 end
 
 * ---- Final codes and fail ------------------------------------------------------
-foreach pad t16a t16b t8 t4
-  meas tran bit0 find v({$pad}_0) at=16u
-  meas tran bit1 find v({$pad}_1) at=16u
-  meas tran bit2 find v({$pad}_2) at=16u
-  meas tran bit3 find v({$pad}_3) at=16u
-  meas tran bit4 find v({$pad}_4) at=16u
+foreach pad 16a 16b 8 4
+  meas tran bit0 find v(t{$pad}_0) at=16u
+  meas tran bit1 find v(t{$pad}_1) at=16u
+  meas tran bit2 find v(t{$pad}_2) at=16u
+  meas tran bit3 find v(t{$pad}_3) at=16u
+  meas tran bit4 find v(t{$pad}_4) at=16u
   let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half)
-  echo "code_{$pad} = $&code"
+  echo "code_p{$pad} = $&code"
 end
 meas tran fail_v find v(fail) at=16u
 let fail = (fail_v gt half)

@@ -1,17 +1,140 @@
 Design notes
 ============
 
-1. False operating point at -40 C
+Each design failure met so far is kept here with its cause and its fix. Figures are schematic, from
+``signoff sim signoff/lilstep.toml BENCH --corner CORNER`` runs unless a note says otherwise.
+
+1. Operating point of the isolated wells
+----------------------------------------
+
+The rf bench found no DC solution at tt and ss_cold. The solver stopped in the isolbox p-well to deep n-well diode of
+p16a, and the first cut carried a nodeset on each p-well to get past it at -40 C. Two floating groups caused it. Each
+isolbox had both wells on 52 kohm, and refdiv's held capacitor nodes have no DC path while sample and share are low.
+With both wells floating the pads alone converge at every corner, so the nodesets were removed. The rf bench leaves
+refdiv, mux and preamp out of its DC search, where they draw no current, and carries ``.option rshunt=1e12`` in its
+S-parameter deck and in p1db as a workaround for the idle refdiv nodes. The rf, p1db and trim_mc benches fail when a
+log shows a fall-back to a transient operating point, because after one the p-wells drifted by up to 0.21 V from code
+to code.
+
+2. Deep n-well tie doubles the switch capacitance
+-------------------------------------------------
+
+Tying the deep n-well straight to vdd converged, but the line capacitance of one 180 um isolated series switch rose
+from 33.2 fF (both wells on 52 kohm) to 68.6 fF at 6 GHz and tt (98 fF with a bulk body). S22 of the reference state
+fell from -8.7 to -7.0 dB. Both wells float again, each on 52 kohm rppd.
+
+3. Output match
+---------------
+
+The output return loss was -7.0 to -8.7 dB against -10 dB. A small-signal breakdown at 6 GHz put 895 fF on the line,
+weighted toward the output end, against the plan's 450 fF. One pad8 carried 70 fF in its series switch and 95 fF in
+its shunt arms, of which 38 fF were trim switches and 15 fF trim resistors. The small pads' bulk series switches added
+121 fF. Three changes brought it to 598 fF at tt and 621 fF at ss_hot.
+
+=======  ====================================================================  ==========  ==========
+Attempt  Change                                                                S22 tt      S22 ss_hot
+=======  ====================================================================  ==========  ==========
+before   deep n-well tied to vdd                                               -6.98 dB    -6.98 dB
+1        both wells floating on 52 kohm                                        -8.70 dB
+2        trim resistors narrowed, trim switches near 30 % of each branch       -10.09 dB   -9.84 dB
+3        small pads' series switches isolated, trim step 0.05 dB, pad8 series  -10.92 dB   -10.55 dB
+         switch 180 to 150 um, code-0 arms re-centred
+=======  ====================================================================  ==========  ==========
+
+The narrower series switch of pad8 raised the reference path to 37.8 ohm at ss_hot, above the plan's 35 ohm, and S11
+at ss_hot is -11.5 dB at 0.5 GHz. Narrower shunt switches instead (44 to 36 um) moved the ss_hot codes up by 3 to 5
+and were not kept.
+
+4. RF code correction
+---------------------
+
+The calibration level raises the bypass switches' on-resistance, so each trimmed pad reads 0.03 to 0.50 dB more at
+0.5 GHz than at the level. A fixed code correction per pad, centred between the corners' shifts (6, 2, 3 and 3 codes
+for p16a, p16b, p8 and p4), made every error row worse. The states' error falls with frequency, by 0.4 to 1.3 dB from
+0.5 to 6 GHz at ff_hot, and the level's shift offsets part of it.
+
+============================  ========  ========  =========  ===========
+Corrections p16a/p16b/p8/p4   err_4     err_8     err_16     err_31.75
+============================  ========  ========  =========  ===========
+0 0 0 0                       0.400     0.350     0.768      1.255
+3 1 2 2                       0.508     0.454     0.748      1.507
+6 2 3 3                       0.571     0.503     0.963      1.806
+============================  ========  ========  =========  ===========
+
+The table gives the worst of four corners in dB. The corrections are 0, and the sequencer keeps the means to apply
+them.
+
+5. Trim range over the corners
+------------------------------
+
+With shunt switches at 20 % of the arm, the calibration-level code of p16a moved from 16 at tt to 30 at ss_hot. The
+shunt switches were widened to 14 % of the arm. With the step raised to 0.05 dB the codes at the calibration level
+run from 11 (ff_hot) to 25 (ss_hot), and the pad's span from code 0 to code 31 shrinks from 1.63 dB at tt to about
+1.4 dB at ss_hot. A span of 0.75 dB on both sides of nominal at every corner cannot hold with a 0.05 dB step, so the
+range row is judged at tt and the codes at every corner.
+
+6. p1db figures from a failed run
 ---------------------------------
 
-At ss_cold ngspice stopped on an operating point with the isolated p-well near -4 V and the deep n-well far above vdd, which raised the series switches' on-resistance and made the trim sweep non-monotonic. A plain resistor tie did not show it, so the cause is the solver with the kit's rppd model on a node held only by 52 kohm. A nodeset of the p-well to 0 V in pad4 and pad8 starts the solver at the real point.
+At ss_cold the operating point failed and the bench still printed ip1db_dbm = 15 and gain_small_db = 0, because every
+gain kept its initial value and the top-step fall-back fired. A transient that stopped short printed -2.0 dBm from
+partial data. The deck now checks that the transient reaches its stop time and that every step's gain is a usable
+number, and otherwise quits with status 1 and prints no figure.
 
-2. Trim range used by the slow corner
--------------------------------------
+7. Comparator decisions that follow the tap side
+------------------------------------------------
 
-With shunt switches at 20 % of the arm, the calibration-level code of p16a moved from 16 at tt to 30 at ss_hot, which leaves no room for the comparator offset. The shunt switches were widened to 14 % of the arm and the trim centre was lowered. Wider switches load the reference state at 6 GHz and raise the step errors there, so this trade is still open.
+In the first whole-circuit transient at tt both searches of each pad ended three codes high, and the pads landed
+0.23 dB beyond the tap. The threshold bench (refdiv through the latch, real sample, share and strobe timing) found
+the bit kept at -1.08 mV of pad error after a kept bit and at -1.44 mV after a cleared one, in both mux orders. The
+two causes below both follow the tap side, so the mean of the two orders could not cancel them.
 
-3. Sequencer cosimulation
+* The NOR SR latch loaded the StrongARM outputs through gates whose Miller load depends on the state held, which
+  moved the latch's threshold by up to 1.5 mV toward the opposite of its last decision. Equal inverters now sit
+  between the StrongARM and a NAND SR latch, and the memory fell to 0.05 mV at the latch input.
+* The strobe lifts the preamp outputs by 185 to 255 mV, and about 40 mV of it reaches the preamp inputs through
+  the input pair's gate-drain capacitance. The tap reached the preamp through two gates and rfout through one, so
+  the tap side recovered more slowly and a 4 to 15 mV difference stood for about 0.5 ns, seen in waveforms saved
+  every 10 ps (saved every 0.5 ns it read as 0.25 mV). The mux now passes vin through an en-gated gate as well,
+  and a second preamp stage inside the cell keeps the kick off the first stage's inputs.
+
+With both fixes and the taps below, the threshold is within 0.031 mV of the ideal tap at every corner.
+
+The tap ratio missed by 0.11 dB. The mux and the preamp gate behind a tap hold about 0.4 pF, whose charge moved the
+tap by 0.07 to 0.22 dB over the corners, and sampling settled to only 98.1 % at ss_cold. A precharge of the port to
+the tap ratio of vin during sampling failed, because the preamp gate's charge follows the other input. Each port now
+follows vin for the first 40 ns of the share phase and then joins the sharing capacitors, so the port load only pulls
+the tap toward vin and never changes the sign of vin - tap. The arrays shrank to 25:38 and 51:30 units with faster
+sampling switches, the sharing capacitors clear for the whole cycle that share is low, and the unit counts absorb
+the switches' remaining charge. The tap error is within 0.0044 dB at every corner.
+
+The preamp then settled in 30 ns against 20 ns, and its noise estimate from .noise reached 155 uV rms at ff_hot
+against 150 uV. Its tail devices were shortened to 0.5 um, 50 fF were added on each output and 1.35 pF of cap_cmim
+holds the bias node against the tail's kicks. It settles in 14.7 to 18.0 ns and draws 40 to 83 uA.
+
+In one threshold run at tt the kit's MOS model stopped on "timestep too small" at vin as the port's vin switches
+opened on a 0.1 ns edge. The last inverter of that control has 0.5 um devices, so the edge takes about 0.5 ns.
+
+8. Floating reference nodes in the mismatch bench
+-------------------------------------------------
+
+Every operating point and every DC sweep point of trim_mc fell back to a transient operating point, which took the
+PWL sources at t = 0, so several sweep points had p16a bypassed. With sample and share low, the held nodes of refdiv
+and the mux tap node float. Sample is now high in every operating point and for the first 50 ns of every transient,
+as in the sequencer's own sample phase, and a transient operating point fails the bench. A decision that stops with
+"timestep too small" in p16a's isolbox diode is run once more with a 1 ns step limit, and the count is printed as
+transient_retries.
+
+9. Sequencer cosimulation
 -------------------------
 
-A 37-bit d_cosim output port hung ngspice because the Icarus shim passes at most 32 bits a port, so the outputs are split into two ports. A missing .vvp image also hangs ngspice, so the image is built before any bench.
+A 37-bit d_cosim output port hung ngspice, because the Icarus shim passes at most 32 bits a port. The wrapper has one
+input vector and two output vectors (controls and trims). A missing .vvp image also hangs ngspice, so make builds the
+image before any bench.
+
+10. Calibrate bench measures
+----------------------------
+
+The first whole-circuit run printed its pad errors but no codes, because ``let`` in the control block cannot read the
+vdd parameter. The bench now reads the supply node. It reads each tap while the mux selects it (tap4 at the first p4
+decision), since reading tap4 while tap8 is selected left out the mux and preamp load.
