@@ -4,7 +4,6 @@
 # ============================================================================
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -14,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lilstep import rfmeasure
+from lilstep.core import (BenchError, PADS, core_ports, defined_subcircuits, enable_port,
+                          environment, trim_ports)
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -29,9 +30,6 @@ SWEEP_POINTS    = 31
 SHIFT_HZ        = 0.5e9
 TAP_ERROR_DB    = 0.015
 CODES           = 32
-TRIM_BITS       = 5
-
-PADS = ["p0p25", "p0p5", "p1", "p2", "p16a", "p4", "p8", "p16b"]
 
 TRIMMED = {
     "p16a": 8.0,
@@ -59,32 +57,9 @@ CORRECTIONS_FILE = ROOT / "rtl" / "rf_correction.svh"
 CORE_FILE        = ROOT / "cells" / "core.spice"
 
 
-class BenchError(Exception):
-    pass
-
-
-def enable_port(pad):
-    return "en" + pad[1:]
-
-
-def trim_ports(pad):
-    return [f"t{pad[1:]}_{bit}" for bit in range(TRIM_BITS)]
-
-
-CONTROLS = [enable_port(pad) for pad in PADS] + [port for pad in TRIMMED for port in trim_ports(pad)]
-
-
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
 
 def rf_corrections(path):
     path = Path(path)
@@ -99,24 +74,6 @@ def rf_corrections(path):
             raise BenchError(f"{path}: no value of {name}")
         corrections[pad] = int(match[1])
     return corrections
-
-
-def core_ports(path):
-    """Port order of the core, which the bench connects by name."""
-    path = Path(path)
-    match = re.search(r"(?im)^\s*\.subckt\s+core\s+((?:.*\n\+)*.*)", path.read_text())
-    if not match:
-        raise BenchError(f"{path}: no subcircuit core")
-    ports = match[1].replace("\n+", " ").split()
-    expected = set(CONTROLS) | {"rfin", "rfout", "vdd", "vss"}
-    if set(ports) != expected or len(ports) != len(expected):
-        raise BenchError(f"{path}: core ports differ from rfin, rfout, the enables, the trims, vdd and vss")
-    return ports
-
-
-def defined_subcircuits(path):
-    text = Path(path).read_text()
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -15,7 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lilstep import trim
-from lilstep.trim import CODES, CODE_START, TRIM_BITS, TrimError
+from lilstep.core import (BenchError, PADS, TRIMMED_PADS as TRIMMED, core_ports, defined_subcircuits,
+                          enable_port, environment, trim_ports)
+from lilstep.trim import CODES, CODE_START, TrimError
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -50,59 +51,15 @@ TOLERANCE_V     = 5e-6
 LIMIT_V         = 40e-3
 MOST_DECISIONS  = 24
 
-PADS = ["p0p25", "p0p5", "p1", "p2", "p16a", "p4", "p8", "p16b"]
-TRIMMED = ["p16a", "p4", "p8", "p16b"]
 SEARCHED = ["p16a", "p16b"]
 SUBCIRCUITS = ["pad0p25", "pad0p5", "pad1", "pad2", "pad4", "pad8", "refdiv", "mux", "preamp", "latch"]
 CORE_FILE = ROOT / "cells" / "core.spice"
-
-
-class BenchError(Exception):
-    pass
 
 
 class SimulationError(BenchError):
     def __init__(self, message, problems):
         super().__init__(message)
         self.problems = problems
-
-
-def enable_port(pad):
-    return "en" + pad[1:]
-
-
-def trim_ports(pad):
-    return [f"t{pad[1:]}_{bit}" for bit in range(TRIM_BITS)]
-
-
-# ----------------------------------------------------------------------------
-# Inputs
-# ----------------------------------------------------------------------------
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def core_ports(path):
-    path = Path(path)
-    match = re.search(r"(?im)^\s*\.subckt\s+core\s+((?:.*\n\+)*.*)", path.read_text())
-    if not match:
-        raise BenchError(f"{path}: no subcircuit core")
-    ports = match[1].replace("\n+", " ").split()
-    expected = {enable_port(pad) for pad in PADS} | {port for pad in TRIMMED for port in trim_ports(pad)}
-    expected |= {"rfin", "rfout", "vdd", "vss"}
-    if set(ports) != expected or len(ports) != len(expected):
-        raise BenchError(f"{path}: core ports differ from rfin, rfout, the enables, the trims, vdd and vss")
-    return ports
-
-
-def defined_subcircuits(path):
-    text = Path(path).read_text()
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
 # ----------------------------------------------------------------------------

@@ -14,7 +14,9 @@ With both wells floating the pads alone converge at every corner, so the nodeset
 refdiv, mux and preamp out of its DC search, where they draw no current, and carries ``.option rshunt=1e12`` in its
 S-parameter deck and in p1db as a workaround for the idle refdiv nodes. The rf, p1db and trim_mc benches fail when a
 log shows a fall-back to a transient operating point, because after one the p-wells drifted by up to 0.21 V from code
-to code.
+to code. The calibrate, taps and threshold benches start with sample and share low, and their operating points still
+converge only through that fall-back. Their transients start in the reference divider's clear phase, and their
+figures were met at every corner, but the idle sampling nodes remain an open item of the reference divider.
 
 2. Deep n-well tie doubles the switch capacitance
 -------------------------------------------------
@@ -121,7 +123,8 @@ opened on a 0.1 ns edge. The last inverter of that control has 0.5 um devices, s
 Every operating point and every DC sweep point of trim_mc fell back to a transient operating point, which took the
 PWL sources at t = 0, so several sweep points had p16a bypassed. With sample and share low, the held nodes of refdiv
 and the mux tap node float. Sample is now high in every operating point and for the first 50 ns of every transient,
-as in the sequencer's own sample phase, and a transient operating point fails the bench. A decision that stops with
+as in the sequencer's own sample phase, and a transient operating point fails the bench. A sample takes 24 s of one
+thread on average, against the plan's 20 s. A decision that stops with
 "timestep too small" in p16a's isolbox diode is run once more with a 1 ns step limit, and the count is printed as
 transient_retries.
 

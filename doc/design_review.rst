@@ -57,7 +57,7 @@ or of its locked limits, and every row runs at tt, ss_cold, ss_hot and ff_hot un
      - Wrong for this design: the level's shift is positive and the states' error falls with frequency, so a
        fixed code correction made every row worse (design notes, section 4). The sequencer keeps the correction,
        set to 0
-     - error_31.75db (1.26 dB worst of four corners in the rf bench runs)
+     - error_31.75db (1.25 dB at ss_cold, the worst of four corners)
    * - 9
      - RF error rows taken at ideal trim codes leave out the real calibration's rounding and tap error
      - serious

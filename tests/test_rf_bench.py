@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lilstep import core
 from lilstep.rfmeasure import Sweep
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -117,16 +118,16 @@ def test_levels_missing():
 # ----------------------------------------------------------------------------
 
 def test_core_ports_by_name():
-    ports = ["rfout", "rfin"] + rf.CONTROLS[::-1] + ["vss", "vdd"]
+    ports = ["rfout", "rfin"] + core.CONTROLS[::-1] + ["vss", "vdd"]
     text = ".subckt core " + " ".join(ports[:10]) + "\n+ " + " ".join(ports[10:]) + "\n.ends core\n"
-    assert rf.core_ports(write_case("core.spice", text)) == ports
+    assert core.core_ports(write_case("core.spice", text)) == ports
 
 
 def test_core_ports_missing_one():
-    ports = ["rfin", "rfout"] + rf.CONTROLS[1:] + ["vdd", "vss"]
+    ports = ["rfin", "rfout"] + core.CONTROLS[1:] + ["vdd", "vss"]
     path = write_case("core_short.spice", ".subckt core " + " ".join(ports) + "\n.ends core\n")
-    with pytest.raises(rf.BenchError, match="core ports differ"):
-        rf.core_ports(path)
+    with pytest.raises(core.BenchError, match="core ports differ"):
+        core.core_ports(path)
 
 
 # ----------------------------------------------------------------------------
