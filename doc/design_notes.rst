@@ -15,8 +15,8 @@ refdiv, mux and preamp out of its DC search, where they draw no current, and car
 S-parameter deck and in p1db as a workaround for the idle refdiv nodes. The rf, p1db and trim_mc benches fail when a
 log shows a fall-back to a transient operating point, because after one the p-wells drifted by up to 0.21 V from code
 to code. The calibrate, taps and threshold benches start with sample and share low, and their operating points still
-converge only through that fall-back. Their transients start in the reference divider's clear phase, and their
-figures were met at every corner, but the idle sampling nodes remain an open item of the reference divider.
+converge only through that fall-back, which signoff notes. Their figures were met at every corner, and the idle
+sampling nodes of the reference divider are still to be given a DC path.
 
 2. Deep n-well tie doubles the switch capacitance
 -------------------------------------------------
