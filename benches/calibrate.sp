@@ -121,7 +121,9 @@ let supply_ua = -supply_a * 1e6
 * ---- Taps with the mux selecting each ------------------------------------------
 * Decision 1 is the first of p16a (tap8), decision 31 the first of p4 (tap4).
 * The sampled level is read at the fall of sample, the tap just before the
-* strobe.
+* strobe. The pad sits at its trial code then, so the tap includes the
+* port's pull toward rfout, which the taps bench removes by holding vin at
+* the ideal tap.
 meas tran t_s8 when v(sample)=$&half fall=1
 meas tran t_b8 when v(strobe)=$&half rise=1
 meas tran t_s4 when v(sample)=$&half fall=31

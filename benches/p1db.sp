@@ -109,11 +109,12 @@ alterparam dwell     = $&dwell
 alterparam fsig      = $&fsig
 reset
 let tstop   = dwell * (levels + 4)
-let reached = 0
 tran 10p $&tstop 0 10p
 
 * A run that never started or stopped short leaves reached below tstop,
-* and then no figure is printed.
+* and then no figure is printed. reached starts at 0 because a run that
+* never started leaves no time vector to read.
+let reached = 0
 let reached = time[length(time) - 1]
 if reached lt tstop * (1 - 1e-6)
   echo "p1db: transient stopped at $&reached s of $&tstop s, no figures"

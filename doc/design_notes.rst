@@ -124,7 +124,10 @@ Every operating point and every DC sweep point of trim_mc fell back to a transie
 PWL sources at t = 0, so several sweep points had p16a bypassed. With sample and share low, the held nodes of refdiv
 and the mux tap node float. Sample is now high in every operating point and for the first 50 ns of every transient,
 as in the sequencer's own sample phase, and a transient operating point fails the bench. A sample takes 24 s of one
-thread on average, against the plan's 20 s. A decision that stops with
+thread on average, against the plan's 20 s. The bench measures the comparator's threshold with swap low only and applies it
+with its sign flipped to the crossed order. On one mismatch sample both orders were measured, and the part that
+follows the tap side was 0.005 mV, so the single offset describes that sample. The threshold bench measures both
+orders, without mismatch. A decision that stops with
 "timestep too small" in p16a's isolbox diode is run once more with a 1 ns step limit, and the count is printed as
 transient_retries.
 
