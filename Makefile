@@ -6,8 +6,10 @@ PYTHON ?= python3
 CONFIG := signoff/lilstep.toml
 
 include mk/logic.mk
+include mk/layout.mk
+include mk/extract.mk
 
-.PHONY: packages setup test calibrate signoff clean
+.PHONY: packages setup test calibrate signoff crossings clean
 
 # ---- Set-up --------------------------------------------------------------------
 
@@ -21,11 +23,16 @@ setup: packages cosim
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-calibrate: setup
+calibrate: setup gds extracted
 	signoff sim $(CONFIG) calibrate --corner tt
 
-signoff: setup
+signoff: setup gds extracted
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+
+# ---- Outside CI ----------------------------------------------------------------
+
+crossings: setup
+	$(PYTHON) -m lilstep.crossings
 
 clean:
 	rm -rf build

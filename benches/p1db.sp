@@ -17,11 +17,6 @@ p1db bench of lilstep, reference state at 2 GHz
 
 vsupply  vdd      0        dc {vdd}
 
-* The sampling capacitors of refdiv float while it is idle, and at -40 C
-* their leakage is too small for the operating point to converge. A 1 Tohm
-* shunt on every node gives them a DC path and loads nothing else.
-.option rshunt=1e12
-
 * The available power rises by 1 dB every dwell, which holds 6 cycles, so
 * each step falls on a zero crossing. The first level holds for five
 * dwells while the gate and well bias settle.

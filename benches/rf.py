@@ -83,10 +83,6 @@ def rf_corrections(path):
 def circuit(env, level_v, has_preamp, loads=True):
     ports = " ".join("0" if port == "vss" else port for port in core_ports(CORE_FILE))
 
-    # The sampling capacitors of refdiv float while it is idle, and at -40 C
-    # their leakage is too small for the operating point to converge. A 1 Tohm
-    # shunt on every node gives them a DC path and loads nothing else.
-    #
     # The netlist comes ahead of core.spice because ngspice keeps the first
     # definition of a subcircuit, and an extracted core will arrive there.
     lines = [
@@ -96,7 +92,6 @@ def circuit(env, level_v, has_preamp, loads=True):
         f'.include "{CORE_FILE}"',
         "",
         "vsupply  vdd      0        dc {vdd}",
-        ".option rshunt=1e12",
         "",
         f"vport1   port1    0        dc {level_v} ac 1 portnum 1 z0 50",
         f"lbondin  port1    bondin   {BOND_L_H:.4g}",

@@ -103,8 +103,8 @@ def deck(env, vdd):
     ]
 
     # Sampling is on in every operating point and at the start of each
-    # transient. Without it the held nodes of refdiv and the tap side of the
-    # mux float, and the operating point falls back to a transient one.
+    # transient, as in the sequencer's sample phase, so every decision starts
+    # from a held level that follows rfout.
     timed = {
         "sample": (vdd, f"0 {vdd} {SAMPLE_OFF_S:.4g} {vdd} {SAMPLE_OFF_S + EDGE_S:.4g} 0"),
         "share":  (0, pulse_pwl(vdd, SHARE_ON_S, STOP_S)),

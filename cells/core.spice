@@ -19,16 +19,4 @@ X4     n5   n6    en4    t4_0   t4_1   t4_2   t4_3   t4_4   vdd vss pad4
 X8     n6   n7    en8    t8_0   t8_1   t8_2   t8_3   t8_4   vdd vss pad8
 X16B   n7   rfout en16b  t16b_0 t16b_1 t16b_2 t16b_3 t16b_4 vdd vss pad8
 
-* ---- Estimated wire loads ----------------------------------------------------
-* Removed once the core is drawn and extracted.
-CWIN   rfin  vss 8f
-CW1    n1    vss 5f
-CW2    n2    vss 5f
-CW3    n3    vss 5f
-CW4    n4    vss 8f
-CW5    n5    vss 8f
-CW6    n6    vss 8f
-CW7    n7    vss 8f
-CWOUT  rfout vss 8f
-
 .ends core

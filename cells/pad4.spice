@@ -52,31 +52,52 @@ XRNW   dnw  vdd  vss rppd w=0.5u l=100u b=0                  ; 52 k, deep n-well
 * a deep n-well tied to vdd.
 
 * ---- Shunt arm at a ----------------------------------------------------------
-XRA    a    ma   vss rppd w=2u   l=1.89u b=0   ; 281 ohm, code 0 end, centres the corners' codes
-XRA0   a    ka0  vss rppd w=0.5u l=10.1u b=0   ; 5.4 k, LSB branch, 0.05 dB
-XRA1   a    ka1  vss rppd w=0.5u l=4.92u b=0   ; 2.7 k
-XRA2   a    ka2  vss rppd w=0.5u l=2.33u b=0   ; 1.35 k
-XRA3   a    ka3  vss rppd w=1u   l=2.33u b=0   ; 676 ohm
-XRA4   a    ka4  vss rppd w=1u   l=1.03u b=0   ; 338 ohm, MSB branch
+* Trim branches are drawn from one 1.35 kohm rppd unit (0.5 x 2.33 um).
+XRA    a    ma   vss rppd w=2u   l=1.78u b=0   ; 266 ohm, code 0 end, centres the corners' codes
+XRA0A  a    na0a vss rppd w=0.5u l=2.33u b=0   ; LSB branch, four units in series, 5.4 k, 0.05 dB
+XRA0B  na0a na0b vss rppd w=0.5u l=2.33u b=0
+XRA0C  na0b na0c vss rppd w=0.5u l=2.33u b=0
+XRA0D  na0c ka0  vss rppd w=0.5u l=2.33u b=0
+XRA1A  a    na1  vss rppd w=0.5u l=2.33u b=0   ; two in series, 2.7 k
+XRA1B  na1  ka1  vss rppd w=0.5u l=2.33u b=0
+XRA2   a    ka2  vss rppd w=0.5u l=2.33u b=0   ; one unit, 1.35 k
+XRA3A  a    ka3  vss rppd w=0.5u l=2.33u b=0   ; two in parallel, 676 ohm
+XRA3B  a    ka3  vss rppd w=0.5u l=2.33u b=0
+XRA4A  a    ka4  vss rppd w=0.5u l=2.33u b=0   ; four in parallel, 338 ohm, MSB branch
+XRA4B  a    ka4  vss rppd w=0.5u l=2.33u b=0
+XRA4C  a    ka4  vss rppd w=0.5u l=2.33u b=0
+XRA4D  a    ka4  vss rppd w=0.5u l=2.33u b=0
+XRDA1  vss  vss  vss rppd w=0.5u l=2.33u b=0   ; end dummies of the unit row, off the line
+XRDA2  vss  vss  vss rppd w=0.5u l=2.33u b=0
 XMA0   ka0  g0   ma  vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; Ron near 30 % of each branch
 XMA1   ka1  g1   ma  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XMA2   ka2  g2   ma  vss sg13_lv_nmos w=2u   l=0.13u ng=2
 XMA3   ka3  g3   ma  vss sg13_lv_nmos w=4u   l=0.13u ng=4
 XMA4   ka4  g4   ma  vss sg13_lv_nmos w=8u   l=0.13u ng=8
-XMPA   ma   gp   vss vss sg13_lv_nmos w=24u   l=0.13u ng=6   ; 29 ohm, 14 % of the arm
+XMPA   ma   gp   vss vss sg13_lv_nmos w=20u   l=0.13u ng=5   ; 35 ohm, 12 % of the arm, kept narrow because its off capacitance loads the line in bypass
 
 * ---- Shunt arm at b ----------------------------------------------------------
-XRB    b    mb   vss rppd w=2u   l=1.89u b=0
-XRB0   b    kb0  vss rppd w=0.5u l=10.1u b=0
-XRB1   b    kb1  vss rppd w=0.5u l=4.92u b=0
+XRB    b    mb   vss rppd w=2u   l=1.78u b=0
+XRB0A  b    nb0a vss rppd w=0.5u l=2.33u b=0
+XRB0B  nb0a nb0b vss rppd w=0.5u l=2.33u b=0
+XRB0C  nb0b nb0c vss rppd w=0.5u l=2.33u b=0
+XRB0D  nb0c kb0  vss rppd w=0.5u l=2.33u b=0
+XRB1A  b    nb1  vss rppd w=0.5u l=2.33u b=0
+XRB1B  nb1  kb1  vss rppd w=0.5u l=2.33u b=0
 XRB2   b    kb2  vss rppd w=0.5u l=2.33u b=0
-XRB3   b    kb3  vss rppd w=1u   l=2.33u b=0
-XRB4   b    kb4  vss rppd w=1u   l=1.03u b=0
+XRB3A  b    kb3  vss rppd w=0.5u l=2.33u b=0
+XRB3B  b    kb3  vss rppd w=0.5u l=2.33u b=0
+XRB4A  b    kb4  vss rppd w=0.5u l=2.33u b=0
+XRB4B  b    kb4  vss rppd w=0.5u l=2.33u b=0
+XRB4C  b    kb4  vss rppd w=0.5u l=2.33u b=0
+XRB4D  b    kb4  vss rppd w=0.5u l=2.33u b=0
+XRDB1  vss  vss  vss rppd w=0.5u l=2.33u b=0
+XRDB2  vss  vss  vss rppd w=0.5u l=2.33u b=0
 XMB0   kb0  g0   mb  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMB1   kb1  g1   mb  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XMB2   kb2  g2   mb  vss sg13_lv_nmos w=2u   l=0.13u ng=2
 XMB3   kb3  g3   mb  vss sg13_lv_nmos w=4u   l=0.13u ng=4
 XMB4   kb4  g4   mb  vss sg13_lv_nmos w=8u   l=0.13u ng=8
-XMPB   mb   gp   vss vss sg13_lv_nmos w=24u   l=0.13u ng=6
+XMPB   mb   gp   vss vss sg13_lv_nmos w=20u   l=0.13u ng=5
 
 .ends pad4

@@ -18,14 +18,19 @@ XRPEAK  bias ref  vss       rppd         w=1u    l=28.58u b=0   ; 7.5 kohm, peak
 XRREF   ref  sink vss       rppd         w=0.5u  l=192u  b=0    ; 100 kohm, 6 to 10 uA reference
 XMSINK  sink pdb  vss  vss  sg13_lv_nmos w=4u    l=0.13u ng=2   ; 0.1 kohm, opens in power-down
 XMOFF   bias pdb  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1   ; holds the tail off in power-down
-XCBIAS  bias vdd  cap_cmim w=30u l=30u                           ; 1.35 pF, tail kicks fade below 0.1 mV
+XCBIAS  bias vdd  cap_cmim w=52u l=52u                           ; 4 pF, tail kicks fade below 0.1 mV
 
 * ---- First stage -----------------------------------------------------------
-XMTAIL  tail bias vdd  vdd  sg13_lv_pmos w=340u  l=0.5u  ng=34  ; 30 uA at 27 C, 10 um fingers
-XMINP   mn   inp  tail vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8   ; weak inversion, 40 um2 for offset
-XMINN   mp   inn  tail vdd  sg13_lv_pmos w=80u   l=0.5u  ng=8   ; well at vdd raises |Vt| for headroom
-XRLP    mn   vss  vss       rppd         w=0.5u  l=30.61u b=0   ; 15.9 kohm, 0.24 V drop at 85 C
-XRLN    mp   vss  vss       rppd         w=0.5u  l=30.61u b=0
+* The input pair and its loads set most of the comparator offset, and the
+* stage's gain divides the rest. Twice the current of the second stage, at
+* the same current density and load drop, keeps the 80 um2 pair as fast as
+* the 40 um2 one was. Its tail kicks the bias node twice as hard, hence the
+* 4 pF bias capacitor.
+XMTAIL  tail bias vdd  vdd  sg13_lv_pmos w=680u  l=0.5u  ng=68  ; 60 uA at 27 C, 10 um fingers
+XMINP   mn   inp  tail vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16  ; weak inversion, 80 um2 for offset
+XMINN   mp   inn  tail vdd  sg13_lv_pmos w=160u  l=0.5u  ng=16  ; well at vdd raises |Vt| for headroom
+XRLP    mn   vss  vss       rppd         w=1.5u  l=45.8u  b=0   ; 7.95 kohm, 0.24 V drop at 85 C, wide for matching
+XRLN    mp   vss  vss       rppd         w=1.5u  l=45.8u  b=0
 
 * ---- Second stage ----------------------------------------------------------
 * The latch's strobe lifts its inputs by about 0.2 V for a nanosecond. On the
@@ -36,13 +41,13 @@ XRLN    mp   vss  vss       rppd         w=0.5u  l=30.61u b=0
 XMTAIL2 tail2 bias vdd vdd  sg13_lv_pmos w=340u  l=0.5u  ng=34  ; 30 uA, same mirror
 XMINP2  outn mp   tail2 tail2 sg13_lv_pmos w=20u l=0.5u  ng=4   ; well on the source for headroom
 XMINN2  outp mn   tail2 tail2 sg13_lv_pmos w=20u l=0.5u  ng=4
-XRLP2   outn vss  vss       rppd         w=0.5u  l=30.61u b=0   ; 15.9 kohm
-XRLN2   outp vss  vss       rppd         w=0.5u  l=30.61u b=0
+XRLP2   outn vss  vss       rppd         w=0.5u  l=38.4u  b=0   ; 19.9 kohm, 0.3 V drop
+XRLN2   outp vss  vss       rppd         w=0.5u  l=38.4u  b=0
 
 * ---- Output filter ---------------------------------------------------------
-* 50 fF a side keeps the input-referred noise of .noise under 140 uV, at the
-* cost of about 2 ns of settling.
-XCOP    outp vss  cap_cmim w=5.77u l=5.77u
-XCON    outn vss  cap_cmim w=5.77u l=5.77u
+* 30 fF a side keeps the input-referred noise of .noise under 120 uV, at the
+* cost of about 1 ns of settling.
+XCOP    outp vss  cap_cmim w=4.5u l=4.5u
+XCON    outn vss  cap_cmim w=4.5u l=4.5u
 
 .ends preamp

@@ -17,8 +17,29 @@ XMSHP2  shr1   shrb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
 XMSHN2  shr1   shrb   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
 XMSHP3  shr2   shr1   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
 XMSHN3  shr2   shr1   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
-XMSHP4  shr    shr2   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1        ; closes the share gates after clear and iso open
-XMSHN4  shr    shr2   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1
+XMSHP4  shr    shr2   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1        ; port phase delay and idle reset
+XMSHN4  shr    shr2   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMSGP1  shg    shr2   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1        ; shg = NAND(shr2, idleb), closes the share gates
+XMSGP2  shg    idleb  vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1        ; after clear and iso open, or while idle
+XMSGN1  shg    shr2   sg1    vss  sg13_lv_nmos w=2u     l=0.13u ng=1
+XMSGN2  sg1    idleb  vss    vss  sg13_lv_nmos w=2u     l=0.13u ng=1
+
+* ---- Idle detect -----------------------------------------------------------
+* The sampling capacitors have no DC path while sample and share are low. Once
+* both have been low for about 150 ns, three times the gap between sampling
+* and sharing in a decision, the share gates close onto the cleared sharing
+* capacitors and hold s8 and s4 at vss. Sample or share resets the delay at
+* once.
+XMIDP1  id1    sample vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1        ; idl = NOR(sample, share)
+XMIDP2  idl    share  id1    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMIDN1  idl    sample vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XMIDN2  idl    share  vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
+XRIDL   idl    idd    vss       rppd         w=0.5u  l=291.6u b=0               ; 150 kohm
+XCIDL   idd    vss    cap_cmim  w=30u l=30u                                     ; 1.35 pF, 200 ns
+XMIRS   idd    sample vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1        ; fast reset while sampling
+XMIRH   idd    share  vss    vss  sg13_lv_nmos w=0.5u   l=0.13u ng=1        ; and while sharing
+XMIIP   idleb  idd    vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMIIN   idleb  idd    vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1
 
 * ---- Port phases -----------------------------------------------------------
 * late rises about 40 ns after share. Until then the ports follow vin
@@ -61,8 +82,8 @@ XMS8    s8     smp    vin    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=2
 XMS4    s4     smp    vin    vss  sg13_lv_nmos w=2.5u   l=0.13u ng=2
 XMC8    h8     shrb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1
 XMC4    h4     shrb   vss    vss  sg13_lv_nmos w=0.75u  l=0.13u ng=1
-XMH8    s8     shr    h8     vss  sg13_lv_nmos w=1u     l=0.13u ng=1
-XMH4    s4     shr    h4     vss  sg13_lv_nmos w=1u     l=0.13u ng=1
+XMH8    s8     shg    h8     vss  sg13_lv_nmos w=1u     l=0.13u ng=1
+XMH4    s4     shg    h4     vss  sg13_lv_nmos w=1u     l=0.13u ng=1
 
 * ---- Ports -----------------------------------------------------------------
 * The mux and the preamp gate behind a port hold about 0.4 pF, and their

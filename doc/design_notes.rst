@@ -10,13 +10,18 @@ Each design failure met so far is kept here with its cause and its fix. Figures 
 The rf bench found no DC solution at tt and ss_cold. The solver stopped in the isolbox p-well to deep n-well diode of
 p16a, and the first cut carried a nodeset on each p-well to get past it at -40 C. Two floating groups caused it. Each
 isolbox had both wells on 52 kohm, and refdiv's held capacitor nodes have no DC path while sample and share are low.
-With both wells floating the pads alone converge at every corner, so the nodesets were removed. The rf bench leaves
-refdiv, mux and preamp out of its DC search, where they draw no current, and carries ``.option rshunt=1e12`` in its
-S-parameter deck and in p1db as a workaround for the idle refdiv nodes. The rf, p1db and trim_mc benches fail when a
-log shows a fall-back to a transient operating point, because after one the p-wells drifted by up to 0.21 V from code
-to code. The calibrate, taps and threshold benches start with sample and share low, and their operating points still
-converge only through that fall-back, which signoff notes. Their figures were met at every corner, and the idle
-sampling nodes of the reference divider are still to be given a DC path.
+With both wells floating the pads alone converge at every corner, so the nodesets were removed. The rf, p1db and
+trim_mc benches fail when a log shows a fall-back to a transient operating point, because after one the p-wells
+drifted by up to 0.21 V from code to code.
+
+The refdiv nodes were the second group. With sample and share low, s8 and s4 see only off switches, and at -40 C
+their leakage is too small for gmin stepping, so calibrate, taps and threshold reached their operating point only
+through the fall-back, and rf and p1db carried ``.option rshunt=1e12``. refdiv now has an idle detector. Once sample
+and share have both been low for about 150 ns (NOR into 150 kohm and 1.35 pF, reset at once by either phase), the
+share switches close onto the sharing capacitors, which the clear switches hold at vss. The 150 ns is three times
+the 50 ns gap between sampling and sharing inside a decision, so the detector never fires during a calibration. No
+device was added on s8, s4, the ports or vin. The taps, threshold, calibrate, rf and p1db benches now converge by
+gmin stepping at tt and ss_cold with no fall-back, and the rshunt option is gone.
 
 2. Deep n-well tie doubles the switch capacitance
 -------------------------------------------------
@@ -122,7 +127,7 @@ opened on a 0.1 ns edge. The last inverter of that control has 0.5 um devices, s
 
 Every operating point and every DC sweep point of trim_mc fell back to a transient operating point, which took the
 PWL sources at t = 0, so several sweep points had p16a bypassed. With sample and share low, the held nodes of refdiv
-and the mux tap node float. Sample is now high in every operating point and for the first 50 ns of every transient,
+and the mux tap node floated (before the idle detector of section 1). Sample is now high in every operating point and for the first 50 ns of every transient,
 as in the sequencer's own sample phase, and a transient operating point fails the bench. A sample takes 24 s of one
 thread on average, against the plan's 20 s. The bench measures the comparator's threshold with swap low only and applies it
 with its sign flipped to the crossed order. On one mismatch sample both orders were measured, and the part that
@@ -144,3 +149,72 @@ image before any bench.
 The first whole-circuit run printed its pad errors but no codes, because ``let`` in the control block cannot read the
 vdd parameter. The bench now reads the supply node. It reads each tap while the mux selects it (tap4 at the first p4
 decision), since reading tap4 while tap8 is selected left out the mux and preamp load.
+
+11. Isolated switch in the kit's LVS
+------------------------------------
+
+The pad8 series switch was drawn first as a cell of its own (sw8: 150 um NMOS in an isolbox with both well ties and
+their 52 kohm rppd). signoff's LVS refuses every cell whose schematic holds an isolbox ("neither a defined
+subcircuit nor a device of the kit"), before any comparison. The kit's KLayout deck, run by hand on sw8, extracts
+the NMOS on the isolated p-well and the isolbox as a diode, but joins the isolbox's deep n-well terminal (nBuLay) to
+nothing, so a deep n-well tied through its resistor never matches. It matched once the schematic's isolbox terminal
+was moved to a net of its own. An extra ntap on the ring did not join it. The isolated switch is kept, because a
+bulk switch put 466 to 535 fF on the line. ``make extracted`` (layout/extract.py) stands in for LVS. It matches
+every other device of each pad and of the core by model, size and connectivity from the labelled ports inwards,
+and it stops on a short, an open, a missing or extra device, or a net it cannot map. The kit deck extracts the
+ptap1 and ntap1 PCells as devices, so the ties are drawn as plain diffusion.
+
+12. Double-counted resistor body capacitance
+--------------------------------------------
+
+The first extraction split each rppd body's capacitance between its two heads, including the body's capacitance to
+the substrate under it. The rppd model already carries that capacitance (ca and cp to its bulk terminal), so it was
+counted twice, 8 fF on pad0p25's line alone. The extraction now leaves a body's capacitance to its own substrate to
+the model and splits only its coupling to other nets. The RF nets' wiring to vss fell from 274 to 245 fF.
+
+13. Wiring capacitance of the drawn pads
+----------------------------------------
+
+The schematic was sized with 8 fF of estimated wiring a junction, 63 fF in all, and an output return loss margin of
+0.4 dB at ss_hot. The drawn pads put 245 fF on the RF nets to vss, plus 62 to 113 fF a net to other nets, and the rf
+bench on the extracted pads at tt gave S11 -9.3 dB, S22 -7.1 dB and an insertion loss of 5.2 dB. Most of the
+line's share sits in the small pads' wide series rppd (pad0p25: 80 um of heads, each with a via column for a few
+tenths of an ohm, 27 fF a side). Scaling groups of extracted capacitors showed that the step errors and the insertion
+loss follow the bypassed shunt arms' inner nodes, which leak RF through the arm resistors, and that a 25 % cut of
+every wiring capacitor would give S11 -10.7 dB and S22 -8.3 dB only. Figures below are from
+``signoff sim signoff/lilstep.toml rf --corner tt`` on the extracted pads.
+
+=======  ======================================================================  =======  =======  ======  ======
+Attempt  Change                                                                  RF nets  S11      S22     err_16
+=======  ======================================================================  =======  =======  ======  ======
+0        First cut                                                               245 fF   -9.33    -7.07   1.25
+1        Series rppd straps on TopMetal1, one TopVia2 block, arms raised so      228 fF   -9.46    -7.09   1.25
+         their rail sits 3 um under the line
+2        Shunt switches 44 to 32 um (pad8) and 24 to 16 um (pad4), arm           -        -9.56    -7.44   1.00
+         resistors shortened; trim range fell to 1.47 dB, below 1.5
+3        Shunt switches 36 and 20 um, arm resistors 5 % lower; codes             -        -9.50    -7.28   1.09
+         11/10/10/12 and trim range 1.49 dB
+4        Shunt switches 36 and 20 um, arm resistors as in 2; trim range 1.53 dB  -        -9.50    -7.28   1.10
+5        An empty track between each switch gate track and the trim tracks       228 fF   -9.51    -7.30   1.10
+=======  ======================================================================  =======  =======  ======  ======
+
+A dash marks a capacitance that was not read. Attempts 4 and 5 are kept. Return loss still misses at every corner, and with it the 4 dB error and, at ff_hot, the
+larger states' errors (signoff/pending holds each with its figure). Meeting return loss needs roughly 60 % less
+capacitance on the pads' nets, which the present series elements and arm topology do not leave. The next steps are
+trim branches re-sized for a narrower shunt switch, and a small-pad series element with shorter heads.
+
+14. Comparator offset
+---------------------
+
+trim_mc gave a comparator offset of -2.47 to +2.89 mV (three sigma of 40 samples at tt) against 2.5 mV. With
+mismatch switched on one group at a time (40 seeds at tt, mux, preamp and latch in a hand deck), the sigma at the
+preamp input was 0.47 mV from the first stage's input pair (the kit's Pelgrom figure gives 0.49 mV), 0.41 mV from
+the latch referred through the preamp's gain of 15.7, 0.33 mV from the first stage's load resistors and 0.22 mV from
+the second stage. Larger latch devices did not help, and more gain from a larger second-stage load slowed settling
+to 22 to 27 ns. The first stage now runs at twice the current with a pair of twice the area (160u/0.5u, tail 680u,
+loads 7.95 kohm made wider), the second-stage loads are 19.9 kohm, and the bias capacitor is 4 pF so that the larger
+tail does not kick the bias node. The gain is 18.7 to 20.7 over the corners and the three sigma offset -1.42 to
++1.31 mV (``signoff sim signoff/lilstep.toml trim_mc --corner tt``, 40 samples). The preamp input now holds 463 fF
+against 242 fF, which moved the tap error at ff_hot from -0.004 to -0.011 dB (limit 0.015 dB) and the decision
+threshold there from -0.031 to -0.072 mV (limit 0.1 mV). The preamp reaches 0.1 mV 494 ns after power-up at ss_cold,
+inside the 650 ns before the first strobe.

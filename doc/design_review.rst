@@ -20,12 +20,14 @@ or of its locked limits, and every row runs at tt, ss_cold, ss_hot and ff_hot un
      - serious
      - Series switches of the large pads, and later of every pad, in isolated p-wells with both wells on 52 kohm;
        the mux opens vin after calibration; refdiv and the disabled mux load rfout in the rf bench
-     - return_loss_in, return_loss_out; the one-switch extraction is not done yet (signoff/pending)
+     - return_loss_in, return_loss_out on the extracted pads; signoff cannot run LVS on an isolbox, so make
+       extracted stands in (signoff/pending, design notes section 11)
    * - 2
      - Calibration level and taps lower than planned, so a 4 mV offset uses more trim range than exists
      - serious
      - Levels restated, offset budget of 2.5 mV three sigma, code 16 nominal at tt
-     - comparator_offset (40 samples), dc_trim_in_range, trim_code rows, calibration_fail
+     - comparator_offset (40 samples, met after the preamp change of design notes section 14), dc_trim_in_range,
+       trim_code rows, calibration_fail, calibration_code rows
    * - 3
      - 16 dB DC error of 0.16 dB against 0.15 dB, with both halves floored and the tap error counted twice
      - serious
@@ -78,14 +80,17 @@ or of its locked limits, and every row runs at tt, ss_cold, ss_hot and ff_hot un
    * - 12
      - The rf bench finds no operating point at tt and ss_cold (isolbox diode with both wells on 52 kohm)
      - serious
-     - Nodesets removed; both wells float (a deep n-well tied to vdd doubled the line capacitance); the idle
-       refdiv nodes kept out of the DC search; a fall-back to a transient operating point fails the bench
+     - Nodesets removed; both wells float (a deep n-well tied to vdd doubled the line capacitance); refdiv's
+       idle detector holds its sampling nodes at vss, and the rshunt option is gone; a fall-back to a transient
+       operating point fails the bench
      - rf at every corner
    * - 13
      - Output return loss -8.7 dB, about 700 fF weighted toward the output end
      - serious
-     - Capacitance cut to 598 fF at tt in three recorded attempts (design notes, section 3)
-     - return_loss_out; phase compensation of the large pads is not built yet
+     - Capacitance cut to 598 fF at tt in three recorded attempts (design notes, section 3). The drawn pads add
+       228 fF of wiring, and five more attempts did not bring the extracted core back (section 13)
+     - return_loss_out, missed on the extracted pads and listed in signoff/pending; phase compensation of the
+       large pads is not built yet
    * - 14
      - p1db printed figures after a failed simulation
      - moderate
@@ -110,12 +115,14 @@ or of its locked limits, and every row runs at tt, ss_cold, ss_hot and ff_hot un
      - Extracted views must reach the benches: a core drawn as one cell leaves no extracted pad
      - serious
      - Each pad a cell of its own, the pads the leaf blocks of lilstep.toml, the core its own analog configuration
-     - not built yet (signoff/pending: core_layout)
+     - signoff/core.toml (DRC, the extraction's device match, core_insertion_loss at four corners); the pads'
+       [[cell]] entries in signoff/lilstep.toml
    * - 19
      - A pad's SPICE patch stops reaching any bench once the pads are drawn
      - moderate
      - The circuit fault that moves the model goes in a block that stays schematic
-     - not built yet (signoff/pending: model_fault); the present circuit fault is in pad8's schematic
+     - not built yet (signoff/pending: model_fault). The layout fault trim_branch_short of signoff/core.toml
+       is caught by the extraction's device match
    * - 20
      - The X-band variant was in no work item
      - moderate

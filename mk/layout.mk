@@ -1,0 +1,29 @@
+# ============================================================================
+# layout.mk  Drawn core, its DRC and its picture
+# ============================================================================
+
+PYTHON_EXE ?= python3
+GDS_CELLS  := sw8 pad0p25 pad0p5 pad1 pad2 pad4 pad8 core
+GDS        := $(GDS_CELLS:%=build/gds/%.gds)
+
+.PHONY: gds drc layout-png
+
+# KLayout's own batch mode is the fallback where $(PYTHON_EXE) has no klayout module.
+gds: $(GDS)
+
+$(GDS) &: layout/core.py
+	mkdir -p build/gds
+	if $(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null; then \
+	    $(PYTHON_EXE) layout/core.py build/gds; \
+	else \
+	    klayout -n sg13g2 -zz -rd folder=build/gds -r layout/core.py; \
+	fi
+
+# The kit's decks through signoff, every cell of the core configuration
+drc: $(GDS)
+	signoff run signoff/core.toml --only drc
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/gds/core.gds doc/core_layout.py
+	$(PYTHON_EXE) doc/core_layout.py build/gds/core.gds $@
