@@ -38,7 +38,7 @@ def capacitors(text):
 # ----------------------------------------------------------------------------
 
 def test_capacitors_land_on_schematic_nets():
-    text, farads = extract.build("cell", schematic(), case("extract_magic.spice"), case("extract_magic.ext"), "test")
+    text, farads = extract.build("cell", schematic(), case("extract_magic.spice"), case("extract_magic_ext.txt"), "test")
     found = capacitors(text)
     assert found == pytest.approx({("g", "in"): 1.5e-15, ("mid", "vss"): 3e-15, ("in", "mid"): 2e-15,
                                    ("in", "out"): 2.25e-15, ("dnw", "pw"): 1.25e-15}, rel=1e-6)
@@ -47,20 +47,20 @@ def test_capacitors_land_on_schematic_nets():
 
 def test_resistor_body_is_split_between_its_ends():
     magic = case("extract_magic.spice").replace("C3 in out 0.25f", "C3 in out 0f")
-    found = capacitors(extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")[0])
+    found = capacitors(extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")[0])
     assert found[("in", "mid")] == pytest.approx(2e-15)
     assert found[("in", "out")] == pytest.approx(2e-15)
 
 
 def test_resistor_body_to_its_substrate_is_left_to_the_model():
-    found = capacitors(extract.build("cell", schematic(), case("extract_magic.spice"), case("extract_magic.ext"), "test")[0])
+    found = capacitors(extract.build("cell", schematic(), case("extract_magic.spice"), case("extract_magic_ext.txt"), "test")[0])
     assert ("out", "vss") not in found
     magic = case("extract_magic.spice").replace("C5 a_50_60# vss 2f", "C5 a_50_60# vss 20f")
-    assert capacitors(extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")[0]) == found
+    assert capacitors(extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")[0]) == found
 
 
 def test_netlist_keeps_schematic_devices_and_first_line():
-    text = extract.build("cell", schematic(), case("extract_magic.spice"), case("extract_magic.ext"), "made by test")[0]
+    text = extract.build("cell", schematic(), case("extract_magic.spice"), case("extract_magic_ext.txt"), "made by test")[0]
     lines = text.splitlines()
     assert lines[0] == "* cell: made by test"
     assert lines[1] == ".subckt cell in out g vdd vss"
@@ -82,25 +82,25 @@ def test_hierarchy_is_flattened_with_instance_prefix():
 def test_floating_net_fails():
     magic = case("extract_magic.spice").replace(".ends", "C9 a_99_99# in 1f\n.ends")
     with pytest.raises(extract.ExtractError, match=r"cannot be mapped.*a_99_99#"):
-        extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")
+        extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")
 
 
 def test_wrong_resistor_size_fails():
     magic = case("extract_magic.spice").replace("rppd l=20u", "rppd l=10u")
     with pytest.raises(extract.ExtractError, match="do not match.*xr1"):
-        extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")
+        extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")
 
 
 def test_shorted_ports_fail():
     magic = case("extract_magic.spice").replace("X2 out a_12_34#", "X2 in a_12_34#")
     with pytest.raises(extract.ExtractError, match="do not match"):
-        extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")
+        extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")
 
 
 def test_unlabelled_port_fails():
     magic = case("extract_magic.spice").replace(" out ", " a_7_7# ").replace("C3 in out", "C3 in a_7_7#")
     with pytest.raises(extract.ExtractError, match="no label.*out"):
-        extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")
+        extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")
 
 
 # ----------------------------------------------------------------------------
@@ -120,7 +120,7 @@ def test_missing_schematic_fails():
 def test_capacitor_without_value_fails():
     magic = case("extract_magic.spice").replace("C3 in out 0.25f", "C3 in out")
     with pytest.raises(extract.ExtractError, match="no value"):
-        extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")
+        extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")
 
 
 def test_missing_layout_fails_and_leaves_no_netlist(tmp_path, capsys):
@@ -162,7 +162,7 @@ def test_two_isolboxes_get_their_own_deep_wells():
     first = instance("\n".join(body), "u1_", ("a", "c", "g1", "vdd", "vss"))
     second = instance("\n".join(body), "u2_", ("c", "b", "g2", "vdd", "vss")).replace("1.25f", "3.75f")
     magic = ".subckt top_flat\n" + re.sub(r"^([XC])", r"\1A", first, flags=re.M) + "\n" + second + "\n.ends\n"
-    ext = "\n".join(instance(line, prefix, ports) for line in case("extract_magic.ext").splitlines()
+    ext = "\n".join(instance(line, prefix, ports) for line in case("extract_magic_ext.txt").splitlines()
                     for prefix, ports in (("u1_", ("a", "c", "g1", "vdd", "vss")), ("u2_", ("c", "b", "g2", "vdd", "vss")))
                     if line.startswith("device rsubckt"))
     found = capacitors(extract.build("top", netlist, magic, ext, "test")[0])
@@ -173,12 +173,12 @@ def test_two_isolboxes_get_their_own_deep_wells():
 def test_missing_deep_well_fails():
     magic = case("extract_magic.spice").replace("C4 dw_n130_n130# a_0_0# 1.25f", "").replace("dw_n130_n130#", "vdd")
     with pytest.raises(extract.ExtractError, match="not found in the layout: .*xiso"):
-        extract.build("cell", schematic(), magic, case("extract_magic.ext"), "test")
+        extract.build("cell", schematic(), magic, case("extract_magic_ext.txt"), "test")
 
 
 def test_schematic_estimates_are_left_out():
     text = case("extract_cell.spice").replace(".ends cell", "CWIN in vss 8f\n.ends cell")
     netlist = extract.flatten(extract.read_subcircuits(text), "cell")
-    out = extract.build("cell", netlist, case("extract_magic.spice"), case("extract_magic.ext"), "test")[0]
+    out = extract.build("cell", netlist, case("extract_magic.spice"), case("extract_magic_ext.txt"), "test")[0]
     assert "CWIN in vss" not in out
     assert "left out: CWIN" in out
