@@ -150,6 +150,9 @@ The first whole-circuit run printed its pad errors but no codes, because ``let``
 vdd parameter. The bench now reads the supply node. It reads each tap while the mux selects it (tap4 at the first p4
 decision), since reading tap4 while tap8 is selected left out the mux and preamp load.
 
+The transient took 9.4 to 10.1 minutes a corner in the CI run of commit c0c8d15 and more than 12 minutes at ff_hot
+in the next clean-clone run of the same circuits, with all eight cores busy, so its time-out is now 16 minutes.
+
 11. Isolated switch in the kit's LVS
 ------------------------------------
 
