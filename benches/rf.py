@@ -5,7 +5,6 @@
 
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from lilstep import rfmeasure
 from lilstep.core import (BenchError, PADS, core_ports, defined_subcircuits, enable_port,
                           environment, trim_ports)
+from lilstep.spice import ngspice
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -175,41 +175,6 @@ def sweep_deck(env, vdd, has_preamp, runs):
         lines += controls.state(pads_in, codes)
         lines += [f"sp lin {SWEEP_POINTS} {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}", f"wrs2p {name}.s2p"]
     return lines + [".endc", ".end"]
-
-
-# ----------------------------------------------------------------------------
-# Running ngspice
-# ----------------------------------------------------------------------------
-
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                           r"no such (command|vector)|unable to open|undefined parameter|"
-                           r"is not a valid .* line|too (few|many) parameters")
-TRANSIENT_OP  = re.compile(r"(?im)^\s*note: transient op started")
-
-
-def ngspice(folder, name, lines, outputs):
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    with open(log, "w") as stream:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                             stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    problems = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
-    if run.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit status {run.returncode}"
-        raise BenchError(f"ngspice run {name} failed ({detail}); see {log}")
-
-    # The transient fallback of a failed operating point stops before the
-    # wells' 52 kohm time constants settle, and a DC sweep after it drifts
-    # from point to point.
-    if TRANSIENT_OP.search(text):
-        raise BenchError(f"ngspice run {name} found an operating point only by its transient fallback; see {log}")
-    absent = [output for output in outputs if not (folder / output).is_file()]
-    if absent:
-        raise BenchError(f"ngspice run {name} wrote no {', '.join(absent)}; see {log}")
 
 
 def read_levels(path, points):
