@@ -8,6 +8,7 @@ CONFIG := signoff/lilstep.toml
 include mk/logic.mk
 include mk/layout.mk
 include mk/extract.mk
+include mk/flow.mk
 
 .PHONY: packages setup test calibrate signoff crossings clean
 
