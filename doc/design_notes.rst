@@ -221,3 +221,29 @@ tail does not kick the bias node. The gain is 18.7 to 20.7 over the corners and 
 against 242 fF, which moved the tap error at ff_hot from -0.004 to -0.011 dB (limit 0.015 dB) and the decision
 threshold there from -0.031 to -0.072 mV (limit 0.1 mV). The preamp reaches 0.1 mV 494 ns after power-up at ss_cold,
 inside the 650 ns before the first strobe.
+
+15. Model agreement against its own pads
+----------------------------------------
+
+The first model bench compared its cascade with a core built from the same extracted pads (``cells/core.spice`` over
+the pads' netlists) and agreed within 1e-5 dB at every corner. That showed the cascade's pad order, state decoding,
+codes and loads, and nothing of the layout, because both sides were the same linear network. The core is now a cell
+of ``signoff/lilstep.toml`` with its layout and its extraction as one drawn cell, and the model bench lists it, so
+its core runs take the core extracted whole while its pad runs take each pad alone. The model bench fails when the
+netlist holds no extracted core. The agreement is then 0.006 dB at tt (``signoff sim signoff/lilstep.toml model
+--corner tt``), from the wiring between the pads and the coupling across their edges.
+
+The rf bench lists the core as well, and signoff puts the extracted core in place of ``cells/core.spice`` in the
+p1db, trim and calibrate decks, so every RF row is now judged on the core extracted whole. At tt the rf figures moved
+by 0.03 dB at most (S11 from -9.51 to -9.54 dB) and p1db from 12.4 to 12.35 dBm. trim_mc keeps the pads' own
+extractions.
+
+16. Noise of the latch
+----------------------
+
+``.noise`` of the latch alone, clock high and inputs balanced, gave a gain of 0.025 at 1 MHz and 10 mV rms
+referred to its input at tt. That is the small-signal view of a regenerating pair at its metastable point and is no
+noise figure. The comparator noise of the model is therefore the preamplifier's ``.noise`` with the latch in reset as
+its load, referred to the preamp input over its gain. The latch's own noise is left out; referred to the same input
+it is divided by the preamp's gain of 19 to 21. Every trimmed pad's decision is taken at the tap8 level in the
+model, which overstates p4's share, because p4 is decided at the higher tap4.

@@ -122,10 +122,11 @@ Each was run in the CI run named in the README's results, with the pads extracte
      - A pad's SPICE patch stops reaching any bench once the pads are drawn
      - moderate
      - The circuit fault that moves the model goes in a block that stays schematic
-     - not built yet (signoff/pending: model_fault). The layout fault trim_branch_short of signoff/core.toml
-       is caught by the extraction's device match
+     - The fault preamp_half_load (the first stage's loads at half length) raises the model's comparator noise
+       and is caught by comparator_noise at the hot corners. The layout fault trim_branch_short of
+       signoff/core.toml is caught by the extraction's device match
    * - 20
      - The X-band variant was in no work item
      - moderate
-     - Listed until built
+     - Listed until built, and the README and the datasheet say that it is not built
      - signoff/pending: xband_variant
