@@ -9,6 +9,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/extract.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 .PHONY: packages setup test calibrate signoff crossings clean
 

@@ -1,0 +1,268 @@
+lilstep datasheet
+=================
+
+1. Description
+--------------
+
+lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to 31.75 dB from DC to 6 GHz. It sets
+the amplitude of one element path in a phased-array transceiver. The RF path is a cascade of eight switched Pi pads,
+each with a series rppd resistor bypassed by a series sg13_lv NMOS switch and two shunt arms switched at their ground
+end. The 16 dB bit is split into two 8 dB pads, p16a and p16b, which are placed apart with p4 and p8 between them.
+Each RF port is specified with a 0.4 nH bond wire of Q 30, which the rf, p1db and core_rf testbenches
+include.
+
+At start-up the sequencer trims p16a, p16b, p8 and p4 against a charge-sharing capacitive reference. The comparator
+is a transmission-gate mux, a resistively loaded PMOS-input preamplifier and a PMOS-input StrongARM latch. After
+calibration the preamplifier is powered down and the user code drives the pads.
+
+.. code-block:: text
+
+    RFIN -bond- p0.25 - p0.5 - p1 - p2 - p16a - p4 - p8 - p16b -bond- RFOUT
+                                 (trimmed: p16a p4 p8 p16b)   |
+                                                            rfout
+                          refdiv (cap_cmim) <-----------------+
+                            | tap4  tap8                      |
+                          mux (sel8, swap, muxen) <-----------+
+                            | inp  inn
+                          preamp (pd)
+                            | outp  outn
+                          latch (strobe) -> comp -> sequencer
+
+    clk, rst_n, atten[6:0], corr_en -> sequencer -> en[7:0], t4, t8, t16a, t16b,
+                                                    sample, share, sel8, swap, muxen,
+                                                    strobe, pd, done, fail
+
+The blocks of the design are listed in the following table.
+
+=============================  ================================================================================
+Block                          Function
+=============================  ================================================================================
+pad0p25, pad0p5, pad1, pad2    Untrimmed switched Pi pads of 0.25, 0.5, 1 and 2 dB
+pad4, pad8                     Trimmed pads of 4 and 8 dB with a 5-bit shunt trim (pad8 is placed three times)
+core                           The eight pads in line from RFIN to RFOUT
+refdiv                         cap_cmim arrays that hold rfout at the 4 dB and 8 dB ratios (tap4, tap8)
+mux                            Tap select, input swap and enable
+preamp                         Differential preamplifier with power-down
+latch                          StrongARM latch with an SR latch on its outputs
+sequencer                      Trim search and user control (``rtl/sequencer.sv``)
+=============================  ================================================================================
+
+2. Pins
+-------
+
+The analog macro (``cells/lilstep.spice``) has the ports below. Every digital input swings between vss and vdd.
+
+=======================  =========  =======  ==================================================================
+Port                     Direction  Domain   Function
+=======================  =========  =======  ==================================================================
+rfin                     in         RF       RF input (50 ohm), which carries the 0.4 V level in calibration
+rfout                    out        RF       RF output (50 ohm), sampled by refdiv in calibration
+en0p25, en0p5, en1, en2  in         digital  High switches in p0.25, p0.5, p1 or p2
+en4, en8, en16a, en16b   in         digital  High switches in p4, p8, p16a or p16b
+t4_0 to t4_4             in         digital  Trim code of p4, t4_0 is the LSB
+t8_0 to t8_4             in         digital  Trim code of p8, t8_0 is the LSB
+t16a_0 to t16a_4         in         digital  Trim code of p16a, t16a_0 is the LSB
+t16b_0 to t16b_4         in         digital  Trim code of p16b, t16b_0 is the LSB
+sample                   in         digital  refdiv samples rfout while high
+share                    in         digital  refdiv joins its sharing capacitors while high
+sel8                     in         digital  mux selects tap8 when high and tap4 when low
+swap                     in         digital  mux crosses its inputs when high
+muxen                    in         digital  mux enable, low opens the path from rfout
+strobe                   in         digital  Latch clock, the latch evaluates while it is high
+pd                       in         digital  Preamplifier power-down, active high
+comp                     out        digital  Latch decision, high when rfout is above the tap in straight order
+vdd                      supply     power    1.08 to 1.32 V
+vss                      supply     power    Ground
+=======================  =========  =======  ==================================================================
+
+The sequencer has the ports below. Its outputs connect to the macro inputs of the same names, with ``en[0]`` to
+``en[7]`` on en0p25, en0p5, en1, en2, en4, en8, en16a and en16b.
+
+==========  =========  ======  =============================================================
+Port        Direction  Domain  Function
+==========  =========  ======  =============================================================
+clk         in         clk     10 MHz calibration clock, which may stop after done
+rst_n       in         async   Reset, active low, released through a two-stage synchronizer
+atten[6:0]  in         static  User attenuation code, applied after done
+comp        in         clk     Latch decision, taken at the rising edge that ends a decision
+corr_en     in         static  Applies the RF code correction after done
+en[7:0]     out        clk     Pad enables, from atten after done
+t4[4:0]     out        clk     Trim code of p4
+t8[4:0]     out        clk     Trim code of p8
+t16a[4:0]   out        clk     Trim code of p16a
+t16b[4:0]   out        clk     Trim code of p16b
+sample      out        clk     High during the high half of the first cycle of a decision
+share       out        clk     High in the second and third cycles of a decision
+sel8        out        clk     Low while p4 is trimmed
+swap        out        clk     Low for the first search of a pad and high for the second
+muxen       out        clk     High from power-up to done
+strobe      out        clk     Rises at the falling edge in the third cycle of a decision
+pd          out        clk     High from reset until power-up and after done
+done        out        clk     Calibration finished
+fail        out        clk     A search ended at code 0 or 31, held until the next reset
+==========  =========  ======  =============================================================
+
+3. Control
+----------
+
+After done, ``en`` follows ``atten[6:0]`` with no clock, and bit 6 drives both 8 dB halves. The nominal attenuation
+against the reference state (``atten`` = 0) is 0.25 dB times the code. The bits map to the pads as the following
+table shows.
+
+=====  ========  ============  =============
+Bit    Weight    Pad           en bit
+=====  ========  ============  =============
+0      0.25 dB   p0.25         en[0]
+1      0.5 dB    p0.5          en[1]
+2      1 dB      p1            en[2]
+3      2 dB      p2            en[3]
+4      4 dB      p4            en[4]
+5      8 dB      p8            en[5]
+6      16 dB     p16a, p16b    en[6], en[7]
+=====  ========  ============  =============
+
+The reference state and the four states that the specification's error rows name have the codes below.
+
+============  =========  ==========================
+State         atten      Pads switched in
+============  =========  ==========================
+Reference     0000000    none
+4 dB          0010000    p4
+8 dB          0100000    p8
+16 dB         1000000    p16a, p16b
+31.75 dB      1111111    all eight
+============  =========  ==========================
+
+Before done, ``en`` and the trims are driven by the calibration and ``atten`` has no effect. After done the trims
+hold the calibrated codes. With ``corr_en`` high, each trim is its calibrated code less a fixed correction for that
+pad, clamped to 0 to 31. The corrections are 0 in this design, because every RF error row was lowest without them
+(design notes, section 4), so ``corr_en`` has no effect. A higher trim code adds attenuation, in nominal steps of
+0.05 dB.
+
+4. Calibration
+--------------
+
+During calibration a 0.4 V DC level enters RFIN through the 50 ohm source, RFOUT is terminated in 50 ohm and clk
+runs at 10 MHz. An asynchronous reset clears every register. After ``rst_n`` rises, the release passes a two-stage
+synchronizer, and the preamplifier powers up and the mux is enabled on the third rising edge. Four power-up cycles
+follow.
+
+The pads are trimmed in the order p16a, p16b, p8 and p4, against tap8 for the 8 dB pads and tap4 for p4. The taps
+are set to 8.025 dB and 4.025 dB, half a trim step beyond nominal. Each pad gets a 5-bit successive-approximation
+search from code 16 with ``swap`` low and a second one with ``swap`` high. A bit is kept on ``comp`` = 1 with
+``swap`` low and on ``comp`` = 0 with ``swap`` high. The trim register is then loaded with the mean of the two codes,
+rounded to the nearer code with ties to the even code, so that the comparator offset cancels.
+
+One decision takes three cycles, as the following table shows.
+
+========  =========================================================================================================
+Cycle     Action
+========  =========================================================================================================
+1         The core is in the reference state. refdiv samples rfout while clk is high, and sampling ends at the
+          falling edge.
+2         ``share`` rises and the pad alone is switched in at its trial code.
+3         ``strobe`` rises at the falling edge. The next rising edge takes ``comp``, keeps or clears the bit and
+          lowers ``strobe`` and ``share``.
+========  =========================================================================================================
+
+The calibration time is the sum of the steps below.
+
+======================================================  =======
+Step                                                    Cycles
+======================================================  =======
+Reset synchronizer                                      2
+Power-up edge                                           1
+Power-up                                                4
+Decisions (4 pads, 2 searches, 5 bits, 3 cycles each)   120
+Total, ``rst_n`` rising to ``done`` rising               127
+======================================================  =======
+
+When ``done`` rises, the preamplifier powers down and the mux opens. A search that ends at code 0 or 31 raises
+``fail``, which stays high until the next reset. The calibration still completes, and the pad keeps the rounded mean
+of its two codes.
+
+5. Electrical characteristics
+-----------------------------
+
+The corners of the specification are given below.
+
+========  =======  ======  =======  ===================
+Corner    Process  vdd     Temp     Resistors and caps
+========  =======  ======  =======  ===================
+tt        tt       1.2 V   27 C     typical
+ss_cold   ss       1.08 V  -40 C    wcs
+ss_hot    ss       1.08 V  85 C     wcs
+ff_hot    ff       1.32 V  85 C     bcs
+========  =======  ======  =======  ===================
+
+The tables below are written by ``make datasheet-tables`` from the spec/values.csv files of one signoff run, and
+every figure in them comes from that run. The netlist column gives what the testbench simulated, as listed in the
+next table. refdiv, mux, preamp and latch are not drawn, so every testbench that holds them reads schematic, while
+its pads are still extracted.
+
+==============  ==================================================================
+Netlist         Simulated
+==============  ==================================================================
+extracted       Every block of the testbench from its extraction
+schematic       At least one block of the testbench from its schematic
+model           The Python model, which cascades the S-parameters of the pads
+RTL             The sequencer's SystemVerilog in Icarus
+routed netlist  The sequencer after the OpenROAD flow
+==============  ==================================================================
+
+A figure marked \* misses its limit. Rows judged on three sigma give the mean less and plus three sigma as a range,
+and the other mismatch rows give their worst sample. A corner that a row does not cover reads n/a, and a corner
+that the row covers but the run did not measure reads not run. A status of pending means that the row stands in
+signoff/pending with its reason.
+
+.. include:: datasheet_tables.rst
+
+6. Typical performance curves
+-----------------------------
+
+The curves below come from the model at tt, made by ``make datasheet``. The amplitude error is the attenuation
+against state 0 less 0.25 dB times the state, so a positive error means too much attenuation. The phase error is the
+phase of S21 against state 0.
+
+.. figure:: datasheet_s21.png
+
+   S21 of the 128 states after trim, model at tt, |plot_run|. The dashed line marks the 6 GHz band edge.
+
+.. figure:: datasheet_error_6g.png
+
+   Amplitude and phase error of each state at 6 GHz before and after trim, model at tt, |plot_run|.
+
+.. figure:: datasheet_return_loss.png
+
+   S11 and S22 of the 128 states after trim, model at tt, |plot_run|. The dashed line is the specification's limit,
+   and the dotted line marks the 6 GHz band edge.
+
+7. Layout
+---------
+
+The core is drawn by ``layout/core.py``. The pads abut in line from RFIN to RFOUT, and p16a and p16b are the same
+drawn 8 dB pad. refdiv, mux, preamp and latch are not drawn.
+
+.. figure:: core_layout.png
+
+   Drawn attenuator core, from ``make layout-png``.
+
+.. The sentence below is the |flow_area| substitution of the generated tables, from make datasheet-tables with
+   FLOW_AREA and FLOW_CELLS taken from the flow's report.
+
+|flow_area|
+
+8. Limitations and items not met
+--------------------------------
+
+The X-band variant, with series-inductance compensation in each pad, is not built.
+
+Rows that are missed or not yet run stand in signoff/pending with their reason, and the tables of section 5 mark
+them pending. The RF rows that the extracted pads miss are traced to the wiring capacitance of the drawn pads in the
+design notes, section 13.
+
+signoff's LVS cannot read the isolbox that every pad holds. ``make extracted`` matches every other device of the pads
+and the core by model, size and connectivity, and stands in for it.
+
+Only a ``signoff run`` whose last line is SIGNOFF PASS is signed off. The figures in this datasheet do not sign the
+design off by themselves.
