@@ -7,6 +7,7 @@ import argparse
 import csv
 import fnmatch
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -60,6 +61,7 @@ class Row:
     corners: tuple = ()
     samples: int = 0
     statistic: str = "worst"
+    drawn: tuple = ()
 
     @property
     def bench(self):
@@ -130,6 +132,10 @@ def load_config(path):
     if not corners:
         raise DatasheetError(f"{path}: neither it nor its included files hold a [[corner]]")
 
+    held = drawn_cells_of_benches(settings, path)
+    for row in rows:
+        row.drawn = held.get(row.bench, ())
+
     known = {corner.name for corner in corners}
     seen = set()
     for row in rows:
@@ -139,6 +145,51 @@ def load_config(path):
         if unknown := [corner for corner in row.corners if corner not in known]:
             raise DatasheetError(f"{path}: row {row.name} names the unknown corner {', '.join(unknown)}")
     return name, corners, rows
+
+
+def drawn_cells(settings):
+    library = settings.get("library", {})
+    cells = set(library.get("cells", []))
+    if library.get("layout"):
+        return cells
+    return {entry["name"] for entry in settings.get("cell", []) if entry.get("layout")}
+
+
+def instantiated(deck, depth=2):
+    """Subcircuit names that a deck and the cell files it includes instantiate."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DatasheetError(f"{deck}: deck not found")
+    names = set()
+    text = re.sub(r"\n\s*\+", " ", deck.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".include" and len(words) > 1 and depth > 0:
+            included = (deck.parent / words[1].strip('"')).resolve()
+            if included.is_file():
+                names |= instantiated(included, depth - 1)
+        elif words[0][0] in "xX":
+            positional = [word for word in words if "=" not in word]
+            names.add(positional[-1].lower())
+    return names
+
+
+def drawn_cells_of_benches(settings, path):
+    """{bench: drawn cells that it simulates}, from its cell list or, for a deck, its instances."""
+    drawn = drawn_cells(settings)
+    held = {}
+    for bench in settings.get("bench", []):
+        if "cell" in bench:
+            cells = bench["cell"]
+            names = {cells} if isinstance(cells, str) else set(cells)
+        elif "deck" in bench:
+            names = instantiated(bench["deck"])
+        else:
+            names = set()
+        held[bench["name"]] = tuple(sorted(names & drawn))
+    return held
 
 
 def merge_corners(groups):
@@ -265,8 +316,14 @@ def corner_cell(row, values):
 def netlist_text(row, figures):
     if row.bench in BENCH_SOURCES:
         return BENCH_SOURCES[row.bench]
+    if not figures:
+        return "not run"
+    if "core" in row.drawn:
+        return "extracted core"
+    if row.drawn:
+        return "extracted pads"
     words = dict.fromkeys(NETLISTS[figure.netlist] for figure in figures)
-    return ", ".join(words) if words else "not run"
+    return ", ".join(words)
 
 
 def table_line(row, figures, corners, pending):
