@@ -197,18 +197,19 @@ ff_hot    ff       1.32 V  85 C     bcs
 
 The tables below are written by ``make datasheet-tables`` from the spec/values.csv files of one signoff run, and
 every figure in them comes from that run. The netlist column gives what the testbench simulated, as listed in the
-next table. refdiv, mux, preamp and latch are not drawn, so every testbench that holds them reads schematic, while
-its pads are still extracted.
+next table. refdiv, mux, preamp and latch are not drawn, so a testbench that holds them simulates them from their
+schematics beside the extracted core or pads.
 
-==============  ==================================================================
+==============  =========================================================================================
 Netlist         Simulated
-==============  ==================================================================
-extracted       Every block of the testbench from its extraction
-schematic       At least one block of the testbench from its schematic
-model           The Python model, which cascades the S-parameters of the pads
+==============  =========================================================================================
+extracted core  The core extracted whole from its layout, with refdiv, mux, preamp and latch where held
+extracted pads  Each pad extracted alone under the core's netlist (mismatch testbench)
+schematic       Schematics only (comparator testbenches)
+model           The Python model, which cascades the S-parameters of the pads extracted alone
 RTL             The sequencer's SystemVerilog in Icarus
 routed netlist  The sequencer after the OpenROAD flow
-==============  ==================================================================
+==============  =========================================================================================
 
 A figure marked \* misses its limit. Rows judged on three sigma give the mean less and plus three sigma as a range,
 and the other mismatch rows give their worst sample. A corner that a row does not cover reads n/a, and a corner
@@ -216,6 +217,25 @@ that the row covers but the run did not measure reads not run. A status of pendi
 signoff/pending with its reason.
 
 .. include:: datasheet_tables.rst
+
+The model's own figures over the 128 states, from the model testbench of the same CI run (commit 5ec0743 on
+2026-12-23), are given below. Errors are worst magnitudes over 0.5 to 6 GHz against the nominal 0.25 dB a code.
+Before trim every trimmed pad sits at code 16, and after trim at the code that the DC search returns. Sigma is the
+largest standard deviation of a state from rppd mismatch, trim resolution and comparator noise, the noise being an
+estimate from .noise.
+
+=================================================  ======  =======  ======  ======
+Model figure                                       tt      ss_cold  ss_hot  ff_hot
+=================================================  ======  =======  ======  ======
+Worst amplitude error before trim (dB)             1.18    1.74     2.79    1.43
+Worst amplitude error after trim (dB)              1.74    1.22     1.87    2.17
+RMS error over the 128 states after trim (dB)      1.16    0.86     1.22    1.39
+Worst phase error at 6 GHz after trim (deg)        33.6    35.6     37.8    33.1
+Worst S11 over the 128 states (dB)                 -9.51   -9.81    -9.74   -9.36
+Worst S22 over the 128 states (dB)                 -7.30   -7.54    -7.69   -7.40
+Largest sigma of a state after trim (dB)           0.050   0.044    0.044   0.052
+Sigma of the 16 dB state before trim (dB)          0.047   0.047    0.047   0.047
+=================================================  ======  =======  ======  ======
 
 6. Typical performance curves
 -----------------------------

@@ -5,7 +5,7 @@ The plan was reviewed before any design work, then reread with two more cases, a
 from its netlists, a sign-off run at four corners and the calibration transient's waveforms at tt. Each finding is
 kept in the table below with its fix and the row or run that covers it. Rows are rows of ``signoff/lilstep.toml``
 or of its locked limits, and every row runs at tt, ss_cold, ss_hot and ff_hot unless the table says otherwise.
-Each was run in the CI run named in the README's results, with the pads extracted from the drawn layout.
+Each was run in the CI run named in the README's results, with the core extracted whole from the drawn layout.
 
 .. list-table::
    :header-rows: 1
