@@ -278,7 +278,7 @@ drawn 8 dB pad. refdiv, mux, preamp and latch are not drawn.
 The X-band variant, with series-inductance compensation in each pad, is not built.
 
 Rows that are missed or not yet run stand in signoff/pending with their reason, and the tables of section 5 mark
-them pending. The RF rows that the extracted pads miss are traced to the wiring capacitance of the drawn pads in the
+them pending. The RF rows that the extracted core misses are traced to the wiring capacitance of the drawn pads in the
 design notes, section 13.
 
 signoff's LVS cannot read the isolbox that every pad holds. ``make extracted`` matches every other device of the pads

@@ -21,7 +21,7 @@ Each was run in the CI run named in the README's results, with the core extracte
      - serious
      - Series switches of the large pads, and later of every pad, in isolated p-wells with both wells on 52 kohm;
        the mux opens vin after calibration; refdiv and the disabled mux load rfout in the rf bench
-     - return_loss_in, return_loss_out on the extracted pads; signoff cannot run LVS on an isolbox, so make
+     - return_loss_in, return_loss_out on the extracted core; signoff cannot run LVS on an isolbox, so make
        extracted stands in (signoff/pending, design notes section 11)
    * - 2
      - Calibration level and taps lower than planned, so a 4 mV offset uses more trim range than exists
@@ -90,7 +90,7 @@ Each was run in the CI run named in the README's results, with the core extracte
      - serious
      - Capacitance cut to 598 fF at tt in three recorded attempts (design notes, section 3). The drawn pads add
        228 fF of wiring, and five more attempts did not bring the extracted core back (section 13)
-     - return_loss_out, missed on the extracted pads and listed in signoff/pending; phase compensation of the
+     - return_loss_out, missed on the extracted core and listed in signoff/pending; phase compensation of the
        large pads is not built yet
    * - 14
      - p1db printed figures after a failed simulation
@@ -115,7 +115,9 @@ Each was run in the CI run named in the README's results, with the core extracte
    * - 18
      - Extracted views must reach the benches: a core drawn as one cell leaves no extracted pad
      - serious
-     - Each pad a cell of its own, the pads the leaf blocks of lilstep.toml, the core its own analog configuration
+     - Each pad a cell of its own, the pads the leaf blocks of lilstep.toml, the core its own analog configuration;
+       the core extracted whole is listed beside the pads, so the RF benches simulate it and the model's pads are
+       each extracted alone
      - signoff/core.toml (DRC, the extraction's device match, core_insertion_loss at four corners); the pads'
        [[cell]] entries in signoff/lilstep.toml
    * - 19
