@@ -97,17 +97,15 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     corrections = rf_corrections(CORRECTIONS_FILE)
 
-    has_preamp = netlist_has_loads(env, "rf")
-    if not has_preamp:
-        print("rf: no preamp in the netlist, cap_cmim stand-ins load the mux outputs", file=sys.stderr)
+    netlist_has_loads(env, "rf")
 
     # DC trim search
-    search = trim_search(folder, env, vdd, has_preamp, corrections, "rf")
+    search = trim_search(folder, env, vdd, corrections, "rf")
     codes, rf_codes = search.codes, search.rf_codes
 
     # S-parameters
     runs = sweep_runs(codes, rf_codes)
-    ngspice(folder, "sweeps", sweep_deck(env, vdd, has_preamp, runs), [f"{name}.s2p" for name in runs])
+    ngspice(folder, "sweeps", sweep_deck(env, vdd, runs), [f"{name}.s2p" for name in runs])
     sweeps = {name: rfmeasure.load(folder / f"{name}.s2p") for name in runs}
 
     figures = rf_figures(sweeps) | level_shifts(sweeps, search.dc_attenuation)

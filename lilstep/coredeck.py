@@ -35,11 +35,7 @@ TRIMMED = {
 }
 
 CORE_SUBCIRCUITS = ["pad0p25", "pad0p5", "pad1", "pad2", "pad4", "pad8"]
-LOAD_SUBCIRCUITS = ["refdiv", "mux"]
-
-# Until the netlist holds the preamplifier, the mux outputs carry cap_cmim
-# stand-ins near the input capacitance of its pair.
-PREAMP_STANDIN = "cap_cmim w=3.6u l=3.6u"
+LOAD_SUBCIRCUITS = ["refdiv", "mux", "preamp"]
 
 # refdiv idle, mux disabled, preamp powered down
 LOAD_HELD = {"sample": "0", "share": "0", "sel8": "0", "swap": "0", "muxen": "0", "pd": "{vdd}"}
@@ -68,13 +64,12 @@ def rf_corrections(path):
 
 
 def netlist_has_loads(env, bench, extra=()):
-    """Check that the netlist holds the core's and the load's cells; True when it holds the preamp."""
+    """Check that the netlist holds the core's cells and the rfout load's, the preamp among them."""
     defined = defined_subcircuits(env["SIGNOFF_NETLIST"])
     absent = [name for name in CORE_SUBCIRCUITS + LOAD_SUBCIRCUITS + list(extra) if name not in defined]
     if absent:
         raise BenchError(f"{env['SIGNOFF_NETLIST']} defines no {', '.join(absent)}; "
                          f"list them in the cell of bench {bench}")
-    return "preamp" in defined
 
 
 def subcircuit_ports(path, name):
@@ -103,14 +98,10 @@ def header_lines(title, env, with_core=True):
     return lines + ["", "vsupply  vdd      0        dc {vdd}", ""]
 
 
-def load_lines(has_preamp):
-    lines = ["xrefdiv  rfout tap4 tap8 sample share vdd 0 refdiv",
-             "xmux     rfout tap4 tap8 sel8 swap muxen inp inn vdd 0 mux"]
-    if has_preamp:
-        lines.append("xpreamp  inp inn outp outn pd vdd 0 preamp")
-    else:
-        lines += [f"xloadp   inp 0 {PREAMP_STANDIN}", f"xloadn   inn 0 {PREAMP_STANDIN}"]
-    return lines + [""]
+def load_lines():
+    return ["xrefdiv  rfout tap4 tap8 sample share vdd 0 refdiv",
+            "xmux     rfout tap4 tap8 sel8 swap muxen inp inn vdd 0 mux",
+            "xpreamp  inp inn outp outn pd vdd 0 preamp", ""]
 
 
 def held_lines(held):
@@ -137,7 +128,7 @@ def drive_lines(ports):
 # Core deck
 # ----------------------------------------------------------------------------
 
-def circuit(env, level_v, has_preamp, loads=True, title="RF core of lilstep"):
+def circuit(env, level_v, loads=True, title="RF core of lilstep"):
     ports = " ".join("0" if port == "vss" else port for port in core_ports(CORE_FILE))
 
     lines = header_lines(title, env) + [
@@ -151,7 +142,7 @@ def circuit(env, level_v, has_preamp, loads=True, title="RF core of lilstep"):
         "",
     ]
     if loads:
-        lines += load_lines(has_preamp)
+        lines += load_lines()
 
     held = dict(LOAD_HELD)
     held.update({enable_port(pad): "0" for pad in PADS})
@@ -187,12 +178,12 @@ class Controls:
         return lines
 
 
-def dc_search_deck(env, vdd, has_preamp):
+def dc_search_deck(env, vdd):
     # refdiv, mux and preamp draw no DC current from rfout, and their held
     # nodes float while idle, which can stop the operating point. The DC
     # search leaves them out.
     controls = Controls(vdd)
-    lines = circuit(env, CAL_LEVEL_V, has_preamp, loads=False) + [".control", "set num_threads=1"]
+    lines = circuit(env, CAL_LEVEL_V, loads=False) + [".control", "set num_threads=1"]
     lines += ["op", "wrdata dc_ref.txt v(rfout)"]
     for pad in TRIMMED:
         lines += controls.state([pad], {})
@@ -200,9 +191,9 @@ def dc_search_deck(env, vdd, has_preamp):
     return lines + [".endc", ".end"]
 
 
-def sweep_deck(env, vdd, has_preamp, runs):
+def sweep_deck(env, vdd, runs):
     controls = Controls(vdd)
-    lines = circuit(env, 0, has_preamp) + [".control", "set num_threads=1"]
+    lines = circuit(env, 0) + [".control", "set num_threads=1"]
     for name, (pads_in, codes) in runs.items():
         lines += controls.state(pads_in, codes)
         lines += [f"sp lin {SWEEP_POINTS} {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}", f"wrs2p {name}.s2p"]
@@ -249,10 +240,10 @@ class TrimSearch:
     rf_codes:       dict
 
 
-def trim_search(folder, env, vdd, has_preamp, corrections, bench):
+def trim_search(folder, env, vdd, corrections, bench):
     """Ideal-comparator search of each trimmed pad alone at the calibration level."""
     outputs = ["dc_ref.txt"] + [f"dc_{pad}.txt" for pad in TRIMMED]
-    ngspice(folder, "dc_search", dc_search_deck(env, vdd, has_preamp), outputs)
+    ngspice(folder, "dc_search", dc_search_deck(env, vdd), outputs)
     reference_v = read_levels(folder / "dc_ref.txt", 1)[0]
 
     levels, codes, dc_attenuation = {}, {}, {}

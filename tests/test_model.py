@@ -478,3 +478,12 @@ def test_bench_needs_the_extracted_core():
     environment = dict(NETLIST_ENV, SIGNOFF_NETLIST=str(CASES / "netlist_no_core.spice"))
     with pytest.raises(bench.BenchError, match="defines no core; list them in the cell of bench model"):
         bench.netlist_has_loads(environment, "model", ["latch", "core"])
+
+
+def test_bench_needs_the_real_preamp(tmp_path):
+    text = (CASES / "netlist_no_core.spice").read_text()
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(text.replace("preamp", "core"))
+    environment = dict(NETLIST_ENV, SIGNOFF_NETLIST=str(netlist))
+    with pytest.raises(bench.BenchError, match="defines no preamp; list them in the cell of bench model"):
+        bench.netlist_has_loads(environment, "model", ["latch", "core"])

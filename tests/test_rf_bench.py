@@ -215,8 +215,8 @@ ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIS
 
 
 def test_dc_search_deck_leaves_loads_out():
-    dc = "\n".join(rf.dc_search_deck(ENV, 1.2, True))
-    sweeps = "\n".join(rf.sweep_deck(ENV, 1.2, True, {"ref": ([], {})}))
+    dc = "\n".join(rf.dc_search_deck(ENV, 1.2))
+    sweeps = "\n".join(rf.sweep_deck(ENV, 1.2, {"ref": ([], {})}))
     for name in ("xrefdiv", "xmux", "xpreamp"):
         assert name not in dc
         assert name in sweeps
