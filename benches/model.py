@@ -76,6 +76,21 @@ def pad_deck(env, vdd, cell, runs):
     return lines + [".endc", ".end"]
 
 
+def two_port_deck(env, cell):
+    """A fixed two-port of the core, such as a series inductor, between 50 ohm ports."""
+    ports = subcircuit_ports(env["SIGNOFF_NETLIST"], cell)
+    if ports[:2] != ["a", "b"] or not set(ports[2:]) <= {"vdd", "vss"}:
+        raise BenchError(f"{cell} has ports {' '.join(ports)}, not a b and the supplies")
+    nodes = {"a": "port1", "b": "port2", "vss": "0"}
+    return header_lines(title(f"{cell} alone"), env, with_core=False) + [
+        "vport1   port1    0        dc 0 ac 1 portnum 1 z0 50",
+        "vport2   port2    0        dc 0 portnum 2 z0 50",
+        f"xcell    {' '.join(nodes.get(port, port) for port in ports)} {cell}",
+        "", ".csparam Rbase=50", ".control", "set num_threads=1",
+        f"sp lin {SWEEP_POINTS} {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}", f"wrs2p {cell}.s2p",
+        ".endc", ".end"]
+
+
 def load_deck(env):
     """Admittance of the rfout load: refdiv idle, mux disabled, preamp powered down."""
     lines = header_lines(title("rfout load"), env, with_core=False)
@@ -181,7 +196,9 @@ def main():
 
     # Without the extracted core the core runs would rebuild the cascade
     # from the same pads, and the agreement would prove nothing.
-    netlist_has_loads(env, "model", ["latch", "core"])
+    links = model.core_links(CORE_FILE)
+    fixed_cells = sorted({link.cell for link in links if not link.switched})
+    netlist_has_loads(env, "model", ["latch", "core"] + fixed_cells)
     chain = model.core_chain(CORE_FILE)
 
     # DC trim search
@@ -191,6 +208,12 @@ def main():
     # Pads alone
     for cell, runs in pad_runs(chain, codes_by_trim).items():
         ngspice(folder, f"pad_{cell}", pad_deck(env, vdd, cell, runs), [f"{name}.s2p" for name in runs])
+
+    # Fixed two-ports alone
+    for cell in fixed_cells:
+        ngspice(folder, f"fixed_{cell}", two_port_deck(env, cell), [f"{cell}.s2p"])
+    fixed = {link.name: model.network(rfmeasure.load(folder / f"{link.cell}.s2p"))
+             for link in links if not link.switched}
 
     # rfout load
     ngspice(folder, "load", load_deck(env), ["load.txt"])
@@ -211,8 +234,8 @@ def main():
     cascades = {}
     for trim_name, codes in codes_by_trim.items():
         pads = read_pads(folder, chain, codes)
-        f = model.common_frequencies(pads)
-        cascades[trim_name] = model.cascade(pads, model.read_admittance(folder / "load.txt", f))
+        f = model.common_frequencies(pads, fixed)
+        cascades[trim_name] = model.cascade(pads, model.read_admittance(folder / "load.txt", f), links, fixed)
 
     # Every trimmed pad's decisions are taken at the tap8 level. p4 is
     # decided at tap4, whose higher level gives less in dB, so this bounds it.

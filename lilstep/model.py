@@ -116,8 +116,9 @@ class Cascade:
     s: np.ndarray          # (state, frequency, 2, 2)
 
 
-def common_frequencies(pads):
+def common_frequencies(pads, fixed=None):
     networks = [state for pair in pads.values() for state in (pair.bypassed, pair.enabled)]
+    networks += list((fixed or {}).values())
     f = networks[0].f
     for other in networks[1:]:
         if len(other.f) != len(f) or not np.allclose(other.f, f, rtol=1e-9):
@@ -125,12 +126,18 @@ def common_frequencies(pads):
     return f
 
 
-def cascade(pads, load_admittance):
-    """S-parameters of every state: bond wire, the eight pads, rfout load, bond wire."""
+def cascade(pads, load_admittance, links=None, fixed=None):
+    """S-parameters of every state: bond wire, the core's two-ports in order, rfout load, bond wire.
+
+    Without links the core is the eight pads alone. fixed holds the network of
+    each fixed two-port of links by name."""
+    fixed = fixed or {}
+    links = links or [Link(pad, "", True) for pad in PADS]
     missing = [pad for pad in PADS if pad not in pads]
+    missing += [link.name for link in links if not link.switched and link.name not in fixed]
     if missing:
         raise ModelError(f"no S-parameters of {', '.join(missing)}")
-    f = common_frequencies(pads)
+    f = common_frequencies(pads, fixed)
     if len(load_admittance) != len(f):
         raise ModelError(f"{len(load_admittance)} load points, {len(f)} expected")
 
@@ -140,8 +147,13 @@ def cascade(pads, load_admittance):
     for state in range(STATES):
         switched_in = state_pads(state)
         chain = bond
-        for pad in PADS:
-            chain = chain ** (pads[pad].enabled if pad in switched_in else pads[pad].bypassed)
+        for link in links:
+            if not link.switched:
+                chain = chain ** fixed[link.name]
+            elif link.name in switched_in:
+                chain = chain ** pads[link.name].enabled
+            else:
+                chain = chain ** pads[link.name].bypassed
         s[state] = (chain ** load ** bond).s
     return Cascade(f, s)
 
@@ -255,21 +267,37 @@ def read_devices(path, cell):
     return devices
 
 
-def core_chain(path):
-    """Cell of each pad of the core, in order from rfin to rfout, which must be the cascade's order."""
+@dataclass
+class Link:
+    name:     str      # pad, or the instance of a fixed two-port
+    cell:     str
+    switched: bool
+
+
+def core_links(path):
+    """Two-ports of the core from rfin to rfout: the pads, and fixed cells such as the series inductors."""
     devices = read_devices(path, "core")
     starting = {device.nodes[0]: device for device in devices}
-    chain, node = {}, "rfin"
+    links, node = [], "rfin"
     while node != "rfout":
         device = starting.get(node)
         enables = [name for name in device.nodes if name.startswith("en")] if device else []
-        if len(enables) != 1 or len(chain) == len(devices):
-            raise ModelError(f"{path}: no single pad continues the core from {node}")
-        chain["p" + enables[0][2:]] = device.model
+        if device is None or len(enables) > 1 or len(links) == len(devices):
+            raise ModelError(f"{path}: no single two-port continues the core from {node}")
+        if enables:
+            links.append(Link("p" + enables[0][2:], device.model, True))
+        else:
+            links.append(Link(device.name.lower(), device.model, False))
         node = device.nodes[1]
-    if list(chain) != PADS:
-        raise ModelError(f"{path}: pads run {', '.join(chain)} from rfin, not {', '.join(PADS)}")
-    return chain
+    pads = [link.name for link in links if link.switched]
+    if pads != PADS:
+        raise ModelError(f"{path}: pads run {', '.join(pads)} from rfin, not {', '.join(PADS)}")
+    return links
+
+
+def core_chain(path):
+    """Cell of each pad of the core, in the cascade's order."""
+    return {link.name: link.cell for link in core_links(path) if link.switched}
 
 
 # ----------------------------------------------------------------------------

@@ -171,6 +171,56 @@ def test_shunt_load_lowers_every_state_alike():
     assert np.max(np.abs(model.errors_db(result.s))) < 0.01
 
 
+def fixed_links(after):
+    """The pads in order with one fixed two-port, xl1, after the named pad."""
+    links = []
+    for pad in PADS:
+        links.append(model.Link(pad, "pad", True))
+        if pad == after:
+            links.append(model.Link("xl1", "ind", False))
+    return links
+
+
+def series_two_port(ohms):
+    return model.read_pad(write_s2p(f"series_{ohms}.s2p", F, lambda frequency: section(ohms)),
+                          write_s2p(f"series_{ohms}.s2p", F, lambda frequency: section(ohms))).enabled
+
+
+def test_fixed_two_port_adds_its_loss():
+    fixed = {"xl1": series_two_port(25.0)}
+    result = model.cascade(ideal_pads(), np.zeros(len(F)), fixed_links("p0p5"), fixed)
+    loss = -20 * np.log10(np.abs(result.s[0, :, 1, 0]))
+    expected = loss_db(section(model.BOND_R_OHM) @ section(25.0) @ section(model.BOND_R_OHM))
+    assert loss[0] == pytest.approx(expected, abs=0.002)
+
+
+def test_fixed_two_port_sits_where_the_core_puts_it():
+    # A shunt two-port before or after a mismatched 4 dB pad, with a load at
+    # rfout so that the chain is not symmetric end to end
+    pads = ideal_pads()
+    pads["p4"] = model.PadStates(pads["p4"].bypassed, series_two_port(100.0))
+    shunt = write_s2p("shunt.s2p", F, lambda frequency: section(shunt=5e-3))
+    fixed = {"xl1": model.read_pad(shunt, shunt).enabled}
+    load = np.full(len(F), 1e-2 + 0j)
+    before = model.cascade(pads, load, fixed_links("p16a"), fixed)
+    after = model.cascade(pads, load, fixed_links("p4"), fixed)
+    assert np.allclose(before.s[0], after.s[0])
+    assert not np.allclose(before.s[16, :, 1, 0], after.s[16, :, 1, 0], atol=1e-3)
+
+
+def test_fixed_two_port_missing_fails():
+    with pytest.raises(ModelError, match="no S-parameters of xl1"):
+        model.cascade(ideal_pads(), np.zeros(len(F)), fixed_links("p2"), {})
+
+
+def test_core_links_keep_fixed_cells_in_place():
+    links = model.core_links(CASES / "core_inductor.spice")
+    assert [link.name for link in links if link.switched] == PADS
+    assert [(link.name, link.cell) for link in links[1:4]] == [("p0p5", "pad0p5"), ("xl1", "ind"), ("p1", "pad1")]
+    assert not links[2].switched
+    assert model.core_chain(CASES / "core_inductor.spice")["p1"] == "pad1"
+
+
 def lopsided(frequency):
     """8 dB Pi pad with 200 fF at its output, which is not symmetric."""
     series, shunt = matched_pi(8.0)
@@ -427,6 +477,19 @@ def test_pad_runs_cover_both_trims():
                                  for state in ("bypassed", "enabled")}
     assert runs["pad4"]["pad4_code12_enabled"] == (True, 12)
     assert runs["pad1"] == {"pad1_bypassed": (False, 16), "pad1_enabled": (True, 16)}
+
+
+def test_two_port_deck_takes_a_fixed_cell(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt ind a b vss\n.ends ind\n")
+    lines = bench.two_port_deck(dict(NETLIST_ENV, SIGNOFF_NETLIST=str(netlist)), "ind")
+    assert "xcell    port1 port2 0 ind" in lines
+    assert "wrs2p ind.s2p" in lines
+
+
+def test_two_port_deck_refuses_a_switched_pad():
+    with pytest.raises(bench.BenchError, match="pad1 has ports a b en vdd vss, not a b and the supplies"):
+        bench.two_port_deck(NETLIST_ENV, "pad1")
 
 
 def test_bench_without_environment_prints_no_figure():
