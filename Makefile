@@ -11,7 +11,7 @@ include mk/extract.mk
 include mk/flow.mk
 include mk/datasheet.mk
 
-.PHONY: packages setup test calibrate signoff crossings clean
+.PHONY: packages setup test calibrate signoff crossings line-inductance clean
 
 # ---- Set-up --------------------------------------------------------------------
 
@@ -35,6 +35,11 @@ signoff: setup gds extracted
 
 crossings: setup
 	$(PYTHON) -m lilstep.crossings
+
+# The rf bench on the pads strung through the line's own inductance, which
+# capacitance-only extraction leaves out
+line-inductance: setup gds extracted
+	$(PYTHON) -m lilstep.line_inductance tt ss_hot ff_hot
 
 clean:
 	rm -rf build
