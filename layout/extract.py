@@ -422,6 +422,58 @@ def build(cell, schematic, spice_text, ext_text, how):
 
 
 # ----------------------------------------------------------------------------
+# Wiring by net class
+# ----------------------------------------------------------------------------
+
+# Local net names of the pads. Nets inside the core carry an x<instance>_ prefix.
+NET_CLASSES = [
+    ("line",         re.compile(r"[ab]")),
+    ("arm inner",    re.compile(r"m[ab]|k[ab]\d|n[ab]\d[a-z]?")),
+    ("trim gates",   re.compile(r"g\d")),
+    ("switch gates", re.compile(r"g[ps]")),
+]
+
+
+def port_aliases(paths, cell):
+    """{net of the cell: port name of the subcircuit it meets}, one level down."""
+    subcircuits = read_subcircuits("\n".join(Path(path).read_text(errors="replace") for path in paths))
+    aliases = {}
+    for positional, _ in subcircuits.get(cell.lower(), ((), ()))[1]:
+        if positional[0][0] == "x" and positional[-1] in subcircuits:
+            for net, port in zip(positional[1:-1], subcircuits[positional[-1]][0]):
+                aliases.setdefault(net, port)
+    return aliases
+
+
+def wiring_by_class(text, aliases=None):
+    """{class: [to vss, in all]} in farads, from the CW lines of an extracted
+    netlist. A capacitor between two classes counts in both."""
+    aliases = aliases or {}
+
+    def net_class(net):
+        local = aliases.get(net, re.sub(r"^x[^_]+_", "", net))
+        return next((name for name, pattern in NET_CLASSES if pattern.fullmatch(local)), "rest")
+
+    totals = {name: [0.0, 0.0] for name, _ in NET_CLASSES + [("rest", None)]}
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("CW"):
+            continue
+        if len(words) != 4:
+            raise ExtractError(f"wiring capacitor line cannot be read: '{line[:60]}'")
+        ends, farads = [word.lower() for word in words[1:3]], number(words[3])
+        for name in {net_class(net) for net in ends if net != "vss"}:
+            totals[name][1] += farads
+            if "vss" in ends:
+                totals[name][0] += farads
+        count += 1
+    if not count:
+        raise ExtractError("the netlist holds no wiring capacitors")
+    return totals
+
+
+# ----------------------------------------------------------------------------
 # Magic run
 # ----------------------------------------------------------------------------
 
@@ -488,6 +540,8 @@ def main(argv=None):
         return 1
     out.write_text(text)
     print(f"{out}: {farads * 1e15:.4g} fF of wiring")
+    for name, (to_vss, total) in wiring_by_class(text, port_aliases(args.schematic, args.cell)).items():
+        print(f"    {name:<14} {to_vss * 1e15:8.2f} fF to vss {total * 1e15:8.2f} fF in all")
     return 0
 
 
