@@ -182,3 +182,37 @@ def test_schematic_estimates_are_left_out():
     out = extract.build("cell", netlist, case("extract_magic.spice"), case("extract_magic_ext.txt"), "test")[0]
     assert "CWIN in vss" not in out
     assert "left out: CWIN" in out
+
+
+# ----------------------------------------------------------------------------
+# Wiring by net class
+# ----------------------------------------------------------------------------
+
+def classes(text, aliases=None):
+    return {name: (to_vss * 1e15, total * 1e15) for name, (to_vss, total) in extract.wiring_by_class(text, aliases).items()}
+
+
+def test_classes_of_a_pad():
+    found = classes(case("extract_classes.spice"))
+    assert found["line"] == pytest.approx((3.0, 8.0))
+    assert found["arm inner"] == pytest.approx((0.625, 0.875))
+    assert found["trim gates"] == pytest.approx((1.5, 4.5))
+    assert found["switch gates"] == pytest.approx((0.375, 1.125))
+    assert found["rest"] == pytest.approx((8.0, 14.0))
+
+
+def test_classes_inside_the_core():
+    core = case("extract_classes.spice")
+    for net in ("ma", "ka3", "nb0a", "g0", "g1", "g4", "gs", "gp", "pw"):
+        core = re.sub(rf"\b{net}\b", f"x16a_{net}", core)
+    core = re.sub(r"\ba\b", "n4", re.sub(r"\bb\b", "n5", core))
+    aliases = extract.port_aliases([CASES / "extract_classes_core.spice"], "core")
+    assert (aliases["n4"], aliases["n5"], aliases["en2"]) == ("b", "b", "en")
+    assert classes(core, aliases) == classes(case("extract_classes.spice"))
+
+
+def test_classes_of_garbled_or_empty_netlist_fail():
+    with pytest.raises(extract.ExtractError, match="cannot be read"):
+        extract.wiring_by_class(case("extract_classes_garbled.spice"))
+    with pytest.raises(extract.ExtractError, match="no wiring capacitors"):
+        extract.wiring_by_class(case("extract_cell.spice"))
