@@ -150,11 +150,24 @@ HOLE        = ISO_WIDTH - 2 * ISO_WELL
 WELL_LENGTH = 100.0
 
 
-def switch_cell(drawing, name, width, fingers, iso_length):
+# A compact switch sits at the top of its p-well, next to the line. Its buses
+# stop at Metal5 and rise to TopMetal2 over their upper RISE_LENGTH only, so
+# that less of the line's metal looks past the well to the substrate.
+RISE_LENGTH = 6.0
+
+
+def switch_rows(fingers, iso_length, compact):
+    """(bottom of the fingers, their span) in the cell."""
+    span = fingers * MOS_PITCH + MOS_EDGE
+    if not compact:
+        return 1.2, span
+    return snap(iso_length - 2 * ISO_WELL - span - 2.28), span
+
+
+def switch_cell(drawing, name, width, fingers, iso_length, compact=False):
     cell = drawing.cell(name)
     finger = width / fingers
-    span = fingers * MOS_PITCH + MOS_EDGE
-    hole = iso_length - 2 * ISO_WELL
+    yd, span = switch_rows(fingers, iso_length, compact)
 
     # isolbox, p-well at x 0..9.9, y 0..hole
     drawing.place(cell, "isolbox", {"w": f"{ISO_WIDTH}u", "l": f"{iso_length}u", "cont_ring": "O"},
@@ -162,7 +175,6 @@ def switch_cell(drawing, name, width, fingers, iso_length):
 
     # switch
     xa = snap((HOLE - finger) / 2)
-    yd = 1.2
     drawing.place(cell, "nmos", {"w": f"{width}u", "l": "0.13u", "ng": fingers},
                   xa + finger, yd, rotation=90)
     a_bus = (xa - 1.5, xa - 0.25)
@@ -175,8 +187,11 @@ def switch_cell(drawing, name, width, fingers, iso_length):
             drawing.rect(cell, "Metal1", a_bus[0], y, xa + 0.1, y + 0.16)
         else:
             drawing.rect(cell, "Metal1", xa + finger - 0.1, y, b_bus[1], y + 0.16)
-    stack_to_top(drawing, cell, sum(a_bus) / 2, yd, yd + span)
-    stack_to_top(drawing, cell, sum(b_bus) / 2, yd, yd + span)
+    rise = yd + span - RISE_LENGTH if compact else yd
+    for bus in (a_bus, b_bus):
+        if compact:
+            drawing.via(cell, sum(bus) / 2, yd + span / 2, "Metal1", "Metal5", 2, rows_between(span, 0.41, 0.19, 0.05))
+        stack_to_top(drawing, cell, sum(bus) / 2, rise, yd + span)
 
     # gate bar and contact
     top_finger = yd + 0.34 + (fingers - 1) * MOS_PITCH + 0.13
@@ -217,8 +232,9 @@ def switch_cell(drawing, name, width, fingers, iso_length):
     drawing.wire(cell, "Metal1", 0.46, [(pw_res + 0.25, sub_y), (pw_res + 0.25, well_top - WELL_LENGTH - 0.28)])
 
     # RF ports on the bus plates
-    drawing.port(cell, "TopMetal2", "a", sum(a_bus) / 2 - 1.0, yd + span / 2 - 1.0, sum(a_bus) / 2 + 1.0, yd + span / 2 + 1.0)
-    drawing.port(cell, "TopMetal2", "b", sum(b_bus) / 2 - 1.0, yd + span / 2 - 1.0, sum(b_bus) / 2 + 1.0, yd + span / 2 + 1.0)
+    middle = (rise + yd + span) / 2
+    drawing.port(cell, "TopMetal2", "a", sum(a_bus) / 2 - 1.0, middle - 1.0, sum(a_bus) / 2 + 1.0, middle + 1.0)
+    drawing.port(cell, "TopMetal2", "b", sum(b_bus) / 2 - 1.0, middle - 1.0, sum(b_bus) / 2 + 1.0, middle + 1.0)
     return cell
 
 
@@ -437,7 +453,8 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
         via_chain(drawing, cell, gx, gy, "Metal1", "Metal2")
         drawing.wire(cell, "Metal2", 0.3, [(gx, gy), (gx, ty)])
         via_chain(drawing, cell, gx, ty, "Metal2", "Metal3")
-    return cell, {"rail": rail, "width": vss_x + 0.6, "tie": tie_y - 0.3, "gates": [g[1][0] for g in gates]}
+    return cell, {"rail": rail, "rail_end": right_edge, "width": vss_x + 0.6, "tie": tie_y - 0.3,
+                  "gates": {net: gx for net, (gx, _) in gates}}
 
 
 # ----------------------------------------------------------------------------
@@ -498,13 +515,18 @@ def series_resistor(drawing, cell, centre, width, length, bottom):
 def pad_cell(drawing, name):
     series, switch, iso_length, main, shunt, trims = PADS[name]
     cell = drawing.cell(name)
-    sw = switch_cell(drawing, "sw" + name[3:], switch[0], switch[1], iso_length)
+    sw = switch_cell(drawing, "sw" + name[3:], switch[0], switch[1], iso_length, compact=trims)
+    yd, span = switch_rows(switch[1], iso_length, trims)
 
-    # The arm's rail sits just under the line, so that its riser stays short.
-    # The gate tracks and the vss tie stay below the switch at base.
+    # A small pad's rail sits just under the line, so that its riser stays
+    # short. A trimmed arm stands on its gate tracks below the switch instead,
+    # since its many gate drops would cost more than the rail's reach to the
+    # switch's bus.
     hole_y = -(iso_length + 2.45)
     arm_y = -arm_rail(main) - 3.0
     base = min(hole_y + 0.4, arm_y)
+    if trims:
+        arm_y = base
     arm, arm_info = arm_cell(drawing, "arm" + name[3:], main, shunt, trims, arm_y - base)
     arm_width = arm_info["width"]
 
@@ -520,26 +542,36 @@ def pad_cell(drawing, name):
     xa = snap((HOLE - finger) / 2)
     a_plate = hole_x + xa - 0.875
     b_plate = hole_x + xa + finger + 0.875
+    plate_y = hole_y + yd + (span - 2.0 if trims else 0.0)
     for plate in (a_plate, b_plate):
-        drawing.rect(cell, "TopMetal2", plate - 1.0, hole_y + 1.2, plate + 1.0, LINE_HALF)
+        drawing.rect(cell, "TopMetal2", plate - 1.0, plate_y, plate + 1.0, LINE_HALF)
     drawing.rect(cell, "TopMetal2", 0.0, -LINE_HALF, a_plate + 1.0, LINE_HALF)
     drawing.rect(cell, "TopMetal2", b_plate - 1.0, -LINE_HALF, width, LINE_HALF)
     drawing.port(cell, "TopMetal2", "a", 0.0, -LINE_HALF, 1.0, LINE_HALF)
     drawing.port(cell, "TopMetal2", "b", width - 1.0, -LINE_HALF, width, LINE_HALF)
     series_resistor(drawing, cell, hole_x + HOLE / 2, series[0], series[1], LINE_HALF + 0.5)
 
-    # arm rails up to the line
-    for x in (MARGIN + arm_width / 2, width - MARGIN - arm_width / 2):
-        drawing.wire(cell, "Metal2", 0.62, [(x, arm_y + arm_info["rail"]), (x, 0.0)])
-        drawing.via(cell, x, 0.0, "Metal2", "TopMetal2", 2, 2)
+    # arm rails up to the line, or across to the switch's buses
+    rail_y = arm_y + arm_info["rail"]
+    if trims:
+        reach = MARGIN + arm_info["rail_end"] - 0.2
+        for start, bus in ((reach, a_plate), (width - reach, b_plate)):
+            via_chain(drawing, cell, start, rail_y, "Metal2", "Metal3")
+            drawing.wire(cell, "Metal3", 0.3, [(start, rail_y), (bus, rail_y)])
+    else:
+        for x in (MARGIN + arm_width / 2, width - MARGIN - arm_width / 2):
+            drawing.wire(cell, "Metal2", 0.62, [(x, rail_y), (x, 0.0)])
+            drawing.via(cell, x, 0.0, "Metal2", "TopMetal2", 2, 2)
 
-    # gate tracks
+    # gate tracks, a trimmed pad's only as long as their taps need
     nets = [net for net in TRACKS if net] if trims else ["gp", "gs"]
-    for net in nets:
-        y = base + track_y(TRACKS.index(net))
-        drawing.rect(cell, "Metal3", MARGIN, y - 0.15, width - MARGIN, y + 0.15)
+    taps = {net: [MARGIN, width - MARGIN] for net in nets}
+    if trims:
+        taps = {net: [hole_x - 2.0] if net == "gs" else [] for net in nets}
+        for net, x in arm_info["gates"].items():
+            taps[net] += [MARGIN + x, width - MARGIN - x]
     gs_y = base + track_y(TRACKS.index("gs"))
-    drawing.wire(cell, "Metal2", 0.3, [(hole_x - 2.0, hole_y + 0.6), (hole_x - 2.0, gs_y)])
+    drawing.wire(cell, "Metal2", 0.3, [(hole_x - 2.0, hole_y + yd - 0.6), (hole_x - 2.0, gs_y)])
     via_chain(drawing, cell, hole_x - 2.0, gs_y, "Metal2", "Metal3")
 
     # control buffers and gate resistors under the a-side arm
@@ -562,6 +594,12 @@ def pad_cell(drawing, name):
         via_chain(drawing, cell, x, high[1], "Metal1", "Metal4")
         drawing.wire(cell, "Metal4", 0.3, [(x, high[1]), (x, ty)])
         via_chain(drawing, cell, x, ty, "Metal3", "Metal4")
+        taps[net].append(x)
+    for net in nets:
+        y = base + track_y(TRACKS.index(net))
+        half = 0.1 if trims else 0.15
+        left, right = (min(taps[net]) - 0.2, max(taps[net]) + 0.2) if trims else (MARGIN, width - MARGIN)
+        drawing.rect(cell, "Metal3", left, y - half, right, y + half)
     ports = {}
     for net, pin in zip(inputs, pins):
         x, y = pin["in"]
