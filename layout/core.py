@@ -190,7 +190,11 @@ def switch_cell(drawing, name, width, fingers, iso_length, compact=False):
     rise = yd + span - RISE_LENGTH if compact else yd
     for bus in (a_bus, b_bus):
         if compact:
-            drawing.via(cell, sum(bus) / 2, yd + span / 2, "Metal1", "Metal5", 2, rows_between(span, 0.41, 0.19, 0.05))
+            # lower stack apart from the upper one, so that their cuts keep their space
+            low = rise - 0.25
+            drawing.via(cell, sum(bus) / 2, (yd + low) / 2, "Metal1", "Metal5", 2, rows_between(low - yd, 0.41, 0.19, 0.05))
+            for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+                drawing.rect(cell, metal, bus[0], low - 0.5, bus[1], rise + 0.5)
         stack_to_top(drawing, cell, sum(bus) / 2, rise, yd + span)
 
     # gate bar and contact
@@ -346,8 +350,10 @@ def track_y(index):
 TRACKS = ["gp", "", "g4", "g3", "g2", "g1", "g0", "", "gs"]
 
 
-def arm_rail(main):
-    return RES_Y + max(UNIT_L, main[1]) + 1.3
+def arm_rail(main, trims=False):
+    """Height of the a rail. A trimmed arm's narrow rail clears the Metal2
+    pads of its series ends by exactly the Metal2 space."""
+    return RES_Y + max(UNIT_L, main[1]) + (0.89 if trims else 1.3)
 
 
 def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
@@ -362,7 +368,7 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
     def join(points, layer="Metal1"):
         drawing.wire(cell, layer, 0.3, points)
 
-    rail = arm_rail(main)
+    rail = arm_rail(main, trims)
     a_heads = []
     if trims:
         count = sum(n for _, n in BRANCHES)
@@ -404,7 +410,10 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
 
     # a rail on Metal2 above the heads
     right_edge = main_x + main[0] + 0.5
-    drawing.rect(cell, "Metal2", 0.0, rail - 0.25, right_edge, rail + 0.25)
+    if trims:
+        drawing.rect(cell, "Metal2", a_heads[0][0] - 0.15, rail - 0.15, right_edge, rail + 0.15)
+    else:
+        drawing.rect(cell, "Metal2", 0.0, rail - 0.25, right_edge, rail + 0.25)
     for head in a_heads:
         join([head, (head[0], rail)])
         drawing.via(cell, head[0], rail, "Metal1", "Metal2")
@@ -454,7 +463,7 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
         drawing.wire(cell, "Metal2", 0.3, [(gx, gy), (gx, ty)])
         via_chain(drawing, cell, gx, ty, "Metal2", "Metal3")
     return cell, {"rail": rail, "rail_end": right_edge, "width": vss_x + 0.6, "tie": tie_y - 0.3,
-                  "gates": {net: gx for net, (gx, _) in gates}}
+                  "gates": [(net, gx) for net, (gx, _) in gates]}
 
 
 # ----------------------------------------------------------------------------
@@ -568,7 +577,7 @@ def pad_cell(drawing, name):
     taps = {net: [MARGIN, width - MARGIN] for net in nets}
     if trims:
         taps = {net: [hole_x - 2.0] if net == "gs" else [] for net in nets}
-        for net, x in arm_info["gates"].items():
+        for net, x in arm_info["gates"]:
             taps[net] += [MARGIN + x, width - MARGIN - x]
     gs_y = base + track_y(TRACKS.index("gs"))
     drawing.wire(cell, "Metal2", 0.3, [(hole_x - 2.0, hole_y + yd - 0.6), (hole_x - 2.0, gs_y)])
