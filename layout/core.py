@@ -595,19 +595,64 @@ def pad_cell(drawing, name):
 
 
 # ----------------------------------------------------------------------------
+# Series inductors
+# ----------------------------------------------------------------------------
+# One turn of the kit's inductor2 stands above the line with its leads down.
+# The cell is as wide as the PCell's IND marker, which is the kit's keep-out,
+# so that no neighbour's metal enters it. The line meets the leads at the
+# marker's lower edge and the supply rails pass far below it.
+
+INDUCTORS = {
+    # width, space, inner diameter (um)
+    "ind0p2": (18.0, 2.1, 94.0),
+}
+IND_LAYER = (27, 0)
+
+
+def inductor_cell(drawing, name):
+    width, space, diameter = INDUCTORS[name]
+    cell = drawing.cell(name)
+    params = {"w": f"{width}u", "s": f"{space}u", "d": f"{diameter}u", "nr_r": 1}
+    variant = drawing.layout.create_cell("inductor2", "SG13_dev", params)
+    marker = variant.dbbox_per_layer(drawing.layout.layer(*IND_LAYER))
+    size = snap(marker.width())
+    centre = size / 2
+    drawing.put(cell, variant, centre - marker.center().x, 0.0)
+
+    # line up to the leads
+    lead = space / 2 + width / 2
+    drawing.rect(cell, "TopMetal2", 0.0, -LINE_HALF, centre - lead, LINE_HALF)
+    drawing.rect(cell, "TopMetal2", centre + lead, -LINE_HALF, size, LINE_HALF)
+    drawing.port(cell, "TopMetal2", "a", 0.0, -LINE_HALF, 1.0, LINE_HALF)
+    drawing.port(cell, "TopMetal2", "b", size - 1.0, -LINE_HALF, size, LINE_HALF)
+
+    # Supply rails pass through, with a substrate tie so that the cell
+    # extracted alone puts its winding's capacitance on vss.
+    drawing.port(cell, "Metal1", "vss", 0.0, VSS_Y - 0.3, size, VSS_Y + 0.3)
+    drawing.port(cell, "Metal1", "vdd", 0.0, VDD_Y - 0.3, size, VDD_Y + 0.3)
+    tap(drawing, cell, centre - 2.0, VSS_Y - 0.3, centre + 2.0, VSS_Y + 0.5)
+    return cell, size, {}
+
+
+# ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 # The pads abut in line from RFIN to RFOUT. p16a and p16b are the same drawn
-# 8 dB pad, placed apart with p4 and p8 between them.
+# 8 dB pad, placed apart with p4 and p8 between them. A series inductor
+# follows p0.5, p2, p4 and p8.
 
 ORDER = [
     ("pad0p25", "en0p25", None),
     ("pad0p5",  "en0p5",  None),
+    ("ind0p2",  None,     None),
     ("pad1",    "en1",    None),
     ("pad2",    "en2",    None),
+    ("ind0p2",  None,     None),
     ("pad8",    "en16a",  "t16a"),
     ("pad4",    "en4",    "t4"),
+    ("ind0p2",  None,     None),
     ("pad8",    "en8",    "t8"),
+    ("ind0p2",  None,     None),
     ("pad8",    "en16b",  "t16b"),
 ]
 
@@ -639,6 +684,9 @@ def main(folder):
     pads = {}
     for name in PADS:
         pads[name] = pad_cell(drawing, name)
+        drawing.write(pads[name][0], os.path.join(folder, f"{name}.gds"))
+    for name in INDUCTORS:
+        pads[name] = inductor_cell(drawing, name)
         drawing.write(pads[name][0], os.path.join(folder, f"{name}.gds"))
     drawing.write(drawing.layout.cell("sw8"), os.path.join(folder, "sw8.gds"))
     drawing.write(core_cell(drawing, pads), os.path.join(folder, "core.gds"))

@@ -13,9 +13,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 # Devices that Magic does not extract. They are taken from the schematic and
-# their nets are named through the devices around them.
+# their nets are named through the devices around them. Inductors are matched
+# through the labels that this step puts on their leads.
 NOT_BY_MAGIC = re.compile(r"schottky|diodev|nmoscl|sg13_hv_svaricap|inductor", re.I)
 ISOLBOX      = re.compile(r"isolbox", re.I)
+INDUCTOR     = re.compile(r"inductor[23]?", re.I)
 
 MOS          = re.compile(r"sg13_[lh]v_[np]mos", re.I)
 RESISTOR     = re.compile(r"rppd|rhigh|rsil", re.I)
@@ -99,10 +101,12 @@ def read_subcircuits(text):
 
 
 def device_size(model, values):
-    """(width, length) in um; a MOS's width is its total over the fingers."""
+    """(width, length) in um; a MOS's width is its total over the fingers,
+    an inductor's length its inner diameter."""
     copies = number(values.get("m", "1"))
     width = number(values["w"]) * 1e6 if "w" in values else 0.0
-    length = number(values["l"]) * 1e6 if "l" in values else 0.0
+    size = "d" if INDUCTOR.fullmatch(model) else "l"
+    length = number(values[size]) * 1e6 if size in values else 0.0
     return width * copies, length
 
 
@@ -198,6 +202,37 @@ def read_magic(spice_text, ext_text):
     return devices, capacitors, bodies, substrates
 
 
+def lead_nodes(windings, ext_text, nodes):
+    """The inductors with each lead label replaced by the name that Magic
+    gave its node; a node may carry several labels, which the .ext file lists
+    as equivalent."""
+    same = {}
+
+    def root(name):
+        while same.get(name, name) != name:
+            name = same[name]
+        return name
+
+    for line in ext_text.splitlines():
+        match = re.match(r'equiv\s+"([^"]+)"\s+"([^"]+)"', line)
+        if match:
+            a, b = root(plain(match[1])), root(plain(match[2]))
+            same[a] = b
+    named = defaultdict(set)
+    for node in nodes:
+        named[root(node)].add(node)
+    placed = []
+    for winding in windings:
+        nets = []
+        for label in winding.nets:
+            candidates = named.get(root(plain(label)), set())
+            if len(candidates) != 1:
+                raise ExtractError(f"the lead label {label} of an inductor is on no node of Magic's netlist")
+            nets.append(next(iter(candidates)))
+        placed.append(Device(winding.name, winding.model, nets, winding.width, winding.length))
+    return placed
+
+
 # ----------------------------------------------------------------------------
 # Net mapping
 # ----------------------------------------------------------------------------
@@ -205,6 +240,8 @@ def read_magic(spice_text, ext_text):
 def kind(model):
     if ISOLBOX.fullmatch(model):
         return "isolbox"
+    if INDUCTOR.fullmatch(model):
+        return "inductor"
     if MOS.fullmatch(model):
         return "mos"
     if RESISTOR.fullmatch(model):
@@ -220,6 +257,8 @@ def terminals(device):
         return device.nets[:3], [(0, 1)]
     if kind(device.model) == "isolbox":
         return device.nets[:2], []
+    if kind(device.model) == "inductor":
+        return device.nets[:2], [(0, 1)]
     return device.nets, []
 
 
@@ -276,7 +315,7 @@ def map_nets(schematic, drawn_devices, drawn_nodes, capacitors=(), bodies=None):
     if missing:
         raise ExtractError(f"no label in the layout names the port(s) {' '.join(missing)}")
 
-    wanted = grouped([d for d in schematic.devices if not NOT_BY_MAGIC.search(d.model)])
+    wanted = grouped([d for d in schematic.devices if INDUCTOR.fullmatch(d.model) or not NOT_BY_MAGIC.search(d.model)])
     drawn = grouped(drawn_devices)
     open_wanted, open_drawn = list(range(len(wanted))), list(range(len(drawn)))
     isolated = [w for w in open_wanted if kind(wanted[w][0]) == "isolbox"]
@@ -412,13 +451,128 @@ def netlist_text(cell, schematic, totals, how):
     return "\n".join(lines)
 
 
-def build(cell, schematic, spice_text, ext_text, how):
-    """The extracted netlist's text and its wiring capacitance in farads."""
+def build(cell, schematic, spice_text, ext_text, how, windings=()):
+    """The extracted netlist's text and its wiring capacitance in farads.
+    windings are the inductors found in the layout, on their lead labels."""
     devices, capacitors, bodies, substrates = read_magic(spice_text, ext_text)
     nodes = {node for device in devices for node in device.nets} | {node for a, b, _ in capacitors for node in (a, b)}
+    devices += lead_nodes(windings, ext_text, nodes)
     known = map_nets(schematic, devices, nodes, capacitors, bodies)
     totals = wiring(capacitors, known, bodies, substrates)
     return netlist_text(cell, schematic, totals, how), sum(totals.values())
+
+
+# ----------------------------------------------------------------------------
+# Inductor windings
+# ----------------------------------------------------------------------------
+# Magic reads the IND marker as a comment, so an inductor's winding is one
+# wire that joins both of its ends. A copy of the layout is cut across each
+# winding where it lies farthest from its leads, and Magic reads the copy:
+# the two halves become the nets of the two leads and keep their capacitance.
+
+IND_MARKER = (27, 0)
+IND_PIN    = (27, 2)
+IND_TEXT   = (27, 25)
+DEVICE_TEXT = (63, 0)
+WINDING    = [(134, 0), (126, 0)]    # TopMetal2, TopMetal1
+LEAD_LABEL = (134, 25)
+CUT        = 3.0                     # um across the slot
+
+
+def split_windings(gds, copy, top):
+    """(layout to read, inductors as devices on their lead labels). The layout
+    is the given one when it holds no inductor, else the cut and labelled copy."""
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        raise ExtractError(f"the klayout module is needed to read {gds}: {error}") from error
+    layout = db.Layout()
+    layout.read(str(gds))
+    marker = layout.find_layer(*IND_MARKER)
+    if marker is None or all(cell.shapes(marker).is_empty() for cell in layout.each_cell()):
+        return gds, []
+    if not layout.has_cell(top):
+        raise ExtractError(f"no cell {top} in {gds}")
+    layer = {key: layout.layer(*key) for key in (IND_PIN, IND_TEXT, DEVICE_TEXT, LEAD_LABEL)}
+
+    # leads of every placed inductor, in the top cell's frame
+    windings, cut = [], {}
+    found = layout.cell(top).begin_shapes_rec(marker)
+    while not found.at_end():
+        cell = found.cell()
+        ends = lead_pins(cell, layer[IND_PIN], layer[IND_TEXT])
+        model, width, diameter = winding_size(cell, layer[DEVICE_TEXT])
+        name = f"ind{len(windings)}"
+        nets = []
+        for end in ("la", "lb"):
+            point = found.trans() * ends[end].center()
+            layout.cell(top).shapes(layer[LEAD_LABEL]).insert(db.Text(f"{name}_{end}", db.Trans(point.x, point.y)))
+            nets.append(f"{name}_{end}")
+        windings.append(Device(name, model, nets, width, diameter))
+        cut[cell.cell_index()] = ends["la"] + ends["lb"]
+        found.next()
+
+    # one slot across each drawn winding
+    for index, ends in cut.items():
+        cell = layout.cell(index)
+        area = db.Region(cell.shapes(marker)).bbox()
+        slot = db.Region(db.Box(*cut_across(area, ends, round(CUT / layout.dbu))))
+        pieces = 0
+        for key in WINDING:
+            metal_layer = layout.find_layer(*key)
+            if metal_layer is None or cell.shapes(metal_layer).is_empty():
+                continue
+            kept = (db.Region(cell.shapes(metal_layer)) - slot).merged()
+            cell.shapes(metal_layer).clear()
+            cell.shapes(metal_layer).insert(kept)
+            pieces += kept.count()
+        if pieces != 2:
+            raise ExtractError(f"the winding of {cell.name} falls into {pieces} pieces at the cut, not two")
+    layout.write(str(copy))
+    return copy, windings
+
+
+def lead_pins(cell, pins, texts):
+    """{la, lb: box} from the IND pin shapes and the LA and LB texts on them."""
+    ends = {}
+    for text in cell.shapes(texts).each():
+        if not text.is_text() or text.text_string.lower() not in ("la", "lb"):
+            continue
+        spot = text.text_pos
+        boxes = [shape.bbox() for shape in cell.shapes(pins).each() if shape.bbox().contains(spot)]
+        if len(boxes) == 1:
+            ends[text.text_string.lower()] = boxes[0]
+    if set(ends) != {"la", "lb"}:
+        raise ExtractError(f"inductor {cell.name} lacks an LA or LB pin")
+    return ends
+
+
+def winding_size(cell, texts):
+    """(model, width, inner diameter) from the PCell's own text, which the
+    kit's LVS also reads."""
+    model, values = None, {}
+    for text in cell.shapes(texts).each():
+        if not text.is_text():
+            continue
+        words = text.text_string
+        if INDUCTOR.fullmatch(words.strip()):
+            model = words.strip().lower()
+        values.update(re.findall(r"(width|diameter)=([\d.]+)", words))
+    if model is None or len(values) != 2:
+        raise ExtractError(f"inductor {cell.name} carries no model name with width and diameter")
+    return model, float(values["width"]), float(values["diameter"])
+
+
+def cut_across(area, ends, gap):
+    """(left, bottom, right, top) of a slot from the marker's centre to its
+    edge away from the leads."""
+    centre, lead = area.center(), ends.center()
+    half = gap // 2
+    if abs(lead.y - centre.y) >= abs(lead.x - centre.x):
+        y1, y2 = (centre.y, area.top) if lead.y < centre.y else (area.bottom, centre.y)
+        return centre.x - half, y1, centre.x + half, y2
+    x1, x2 = (centre.x, area.right) if lead.x < centre.x else (area.left, centre.x)
+    return x1, centre.y - half, x2, centre.y + half
 
 
 # ----------------------------------------------------------------------------
@@ -458,6 +612,7 @@ def run_magic(cell, gds, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob(f"{cell}_flat.*"):
         old.unlink()
+    gds, windings = split_windings(gds, folder / f"{cell}_split.gds", cell)
     script = folder / "extract.tcl"
     script.write_text(MAGIC_SCRIPT.format(gds=Path(gds).resolve(), cell=cell))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
@@ -466,7 +621,7 @@ def run_magic(cell, gds, folder):
     spice, ext = folder / f"{cell}_flat.spice", folder / f"{cell}_flat.ext"
     if "EXTRACTION FINISHED" not in result.stdout or not spice.is_file() or not ext.is_file():
         raise ExtractError(f"Magic did not extract {cell}; see {folder / 'extract.log'}")
-    return spice.read_text(errors="replace"), ext.read_text(errors="replace")
+    return spice.read_text(errors="replace"), ext.read_text(errors="replace"), windings
 
 
 def main(argv=None):
@@ -479,9 +634,9 @@ def main(argv=None):
     out = Path(args.out)
     try:
         schematic = read_schematic(args.schematic, args.cell)
-        spice_text, ext_text = run_magic(args.cell, args.gds, out.parent / "work" / args.cell)
+        spice_text, ext_text, windings = run_magic(args.cell, args.gds, out.parent / "work" / args.cell)
         how = f"devices of {args.schematic[0]} with the wiring capacitance of {args.gds} by Magic, made by layout/extract.py"
-        text, farads = build(args.cell, schematic, spice_text, ext_text, how)
+        text, farads = build(args.cell, schematic, spice_text, ext_text, how, windings)
     except ExtractError as error:
         print(f"extract.py: {args.cell}: {error}", file=sys.stderr)
         out.unlink(missing_ok=True)
