@@ -182,3 +182,124 @@ def test_schematic_estimates_are_left_out():
     out = extract.build("cell", netlist, case("extract_magic.spice"), case("extract_magic_ext.txt"), "test")[0]
     assert "CWIN in vss" not in out
     assert "left out: CWIN" in out
+
+
+# ----------------------------------------------------------------------------
+# Inductor, its winding cut in two
+# ----------------------------------------------------------------------------
+
+WINDING = extract.Device("ind0", "inductor2", ["ind0_la", "ind0_lb"], 18.0, 94.0)
+
+
+def inductor_cell(windings=(WINDING,), ext=None):
+    schematic = extract.read_schematic([CASES / "extract_ind_cell.spice"], "indcell")
+    return extract.build("indcell", schematic, case("extract_ind_magic.spice"),
+                         ext if ext is not None else case("extract_ind_magic_ext.txt"), "test", windings)
+
+
+def test_inductor_halves_land_on_its_two_nets():
+    text, farads = inductor_cell()
+    assert capacitors(text) == pytest.approx({("in", "vss"): 17e-15, ("mid", "vss"): 19e-15, ("in", "mid"): 0.05e-15,
+                                              ("g", "mid"): 0.5e-15}, rel=1e-6)
+    assert farads == pytest.approx(36.55e-15, rel=1e-6)
+    assert "XL in mid inductor2 w=18u s=2.1u d=94u nr_r=1" in text.splitlines()
+
+
+def test_inductor_leads_match_in_either_order():
+    swapped = extract.Device("ind0", "inductor2", ["ind0_lb", "ind0_la"], 18.0, 94.0)
+    assert capacitors(inductor_cell((swapped,))[0]) == capacitors(inductor_cell()[0])
+
+
+def test_inductor_on_another_net_fails():
+    ext = case("extract_ind_magic_ext.txt").replace('equiv "a_40_0#" "ind0_lb"', 'equiv "g" "ind0_lb"')
+    with pytest.raises(extract.ExtractError, match="do not match"):
+        inductor_cell(ext=ext)
+
+
+def test_inductor_of_another_size_fails():
+    wider = extract.Device("ind0", "inductor2", ["ind0_la", "ind0_lb"], 20.0, 94.0)
+    with pytest.raises(extract.ExtractError, match="do not match.*xl"):
+        inductor_cell((wider,))
+
+
+def test_unlabelled_lead_fails():
+    ext = case("extract_ind_magic_ext.txt").replace('equiv "a_40_0#" "ind0_lb"\n', "")
+    with pytest.raises(extract.ExtractError, match="ind0_lb .*no node"):
+        inductor_cell(ext=ext)
+
+
+def test_inductor_missing_from_layout_fails():
+    with pytest.raises(extract.ExtractError, match="not found in the layout: xl"):
+        inductor_cell(())
+
+
+def test_slot_lies_opposite_the_leads():
+    import klayout.db as db
+    area = db.Box(0, 0, 100, 200)
+    assert extract.cut_across(area, db.Box(40, -10, 60, 10), 4) == (48, 100, 52, 200)
+    assert extract.cut_across(area, db.Box(40, 190, 60, 210), 4) == (48, 0, 52, 100)
+    assert extract.cut_across(area, db.Box(90, 90, 110, 110), 4) == (0, 98, 50, 102)
+
+
+def ring_inductor(db, layout, closed=False):
+    """A square one-turn winding drawn as the kit's PCell draws inductor2:
+    leads down from the ring, IND marker, pins, LA and LB texts, size text."""
+    cell = layout.create_cell("inductor2")
+    metal, marker = layout.layer(134, 0), layout.layer(27, 0)
+    ring = db.Region(db.Box(0, 20000, 40000, 60000)) - db.Region(db.Box(5000, 25000, 35000, 55000))
+    if not closed:
+        ring -= db.Region(db.Box(18000, 20000, 22000, 25000))
+    cell.shapes(metal).insert(ring)
+    cell.shapes(metal).insert(db.Box(13000, -1000, 18000, 25000))
+    cell.shapes(metal).insert(db.Box(22000, -1000, 27000, 25000))
+    cell.shapes(marker).insert(db.Box(-10000, 0, 50000, 70000))
+    for name, x in (("LA", 13000), ("LB", 22000)):
+        cell.shapes(layout.layer(27, 2)).insert(db.Box(x, -1000, x + 5000, 1000))
+        cell.shapes(layout.layer(27, 25)).insert(db.Text(name, db.Trans(x + 2500, 0)))
+    cell.shapes(layout.layer(63, 0)).insert(db.Text("inductor2", db.Trans(20000, 40000)))
+    cell.shapes(layout.layer(63, 0)).insert(db.Text("  width=5.0\n  space=4.0\n  diameter=30.00\n  turns=1",
+                                                    db.Trans(-10000, 40000)))
+    return cell
+
+
+def test_windings_are_cut_and_leads_labelled(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    winding = ring_inductor(db, layout)
+    top.insert(db.CellInstArray(winding.cell_index(), db.Trans(0, False, 100000, 0)))
+    top.insert(db.CellInstArray(winding.cell_index(), db.Trans(1, False, 0, 0)))
+    layout.write(str(tmp_path / "top.gds"))
+
+    copy, windings = extract.split_windings(tmp_path / "top.gds", tmp_path / "cut.gds", "top")
+    assert [(w.name, w.model, w.nets, w.width, w.length) for w in windings] == [
+        ("ind0", "inductor2", ["ind0_la", "ind0_lb"], 5.0, 30.0), ("ind1", "inductor2", ["ind1_la", "ind1_lb"], 5.0, 30.0)]
+    cut = db.Layout()
+    cut.read(str(copy))
+    metal = db.Region(cut.cell("inductor2").shapes(cut.layer(134, 0)))
+    assert metal.count() == 2
+    labels = {shape.text_string: (shape.text_pos.x, shape.text_pos.y)
+              for shape in cut.cell("top").shapes(cut.layer(134, 25)).each()}
+    placed = {name: labels[name] for name in ("ind0_la", "ind0_lb", "ind1_la", "ind1_lb")}
+    # the unrotated copy is met first or second, the turned one the other way
+    assert sorted(placed.values()) == sorted([(115500, 0), (124500, 0), (0, 15500), (0, 24500)])
+
+
+def test_closed_winding_fails(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    top.insert(db.CellInstArray(ring_inductor(db, layout, closed=True).cell_index(), db.Trans()))
+    layout.write(str(tmp_path / "top.gds"))
+    with pytest.raises(extract.ExtractError, match="falls into 1 pieces"):
+        extract.split_windings(tmp_path / "top.gds", tmp_path / "cut.gds", "top")
+
+
+def test_layout_without_inductor_is_read_as_it_is(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.create_cell("top").shapes(layout.layer(134, 0)).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "top.gds"))
+    assert extract.split_windings(tmp_path / "top.gds", tmp_path / "cut.gds", "top") == (tmp_path / "top.gds", [])
+    assert not (tmp_path / "cut.gds").exists()

@@ -1,0 +1,35 @@
+inductor bench of lilstep, series inductance, resistance, Q and self-resonance
+* ============================================================================
+* inductor.sp  Series inductor driven at one lead, the other grounded
+* ============================================================================
+
+.include ../cells/ind0p2.spice
+
+vsupply  vdd      0        dc {vdd}
+
+* ----------------------------------------------------------------------------
+* Inductor, 1 A into lead a, so that v(a) is the impedance
+* ----------------------------------------------------------------------------
+
+idrive   0        a        dc 0 ac 1
+xind     a        0        vdd 0 ind0p2
+
+* ----------------------------------------------------------------------------
+* Figures at 6 GHz and the first resonance
+* ----------------------------------------------------------------------------
+
+.control
+ac dec 200 1e9 1e12
+meas ac resistance find vr(a) at=6e9
+meas ac reactance  find vi(a) at=6e9
+meas ac resonance  when vi(a)=0 fall=1
+let inductance = reactance / (2 * pi * 6e9) * 1e9
+let quality    = reactance / resistance
+let srf        = resonance / 1e9
+echo "ind0p2_l_nh = $&inductance"
+echo "ind0p2_r_ohm = $&resistance"
+echo "ind0p2_q = $&quality"
+echo "ind0p2_srf_ghz = $&srf"
+.endc
+
+.end
