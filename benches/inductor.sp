@@ -12,7 +12,7 @@ vsupply  vdd      0        dc {vdd}
 * ----------------------------------------------------------------------------
 
 idrive   0        a        dc 0 ac 1
-xind     a        0        vdd 0 ind0p2
+xind     a        0        0 ind0p2
 
 * ----------------------------------------------------------------------------
 * Figures at 6 GHz and the first resonance

@@ -599,8 +599,10 @@ def pad_cell(drawing, name):
 # ----------------------------------------------------------------------------
 # One turn of the kit's inductor2 stands above the line with its leads down.
 # The cell is as wide as the PCell's IND marker, which is the kit's keep-out,
-# so that no neighbour's metal enters it. The line meets the leads at the
-# marker's lower edge and the supply rails pass far below it.
+# so that no neighbour's metal enters it. The PCell sits 1 um up, so that the
+# line meets its leads just below the marker: the kit's LVS measures the
+# winding from all metal inside the marker. The vss rail passes far below,
+# and the core bridges the vdd rail, which no device in the cell would hold.
 
 INDUCTORS = {
     # width, space, inner diameter (um)
@@ -617,7 +619,7 @@ def inductor_cell(drawing, name):
     marker = variant.dbbox_per_layer(drawing.layout.layer(*IND_LAYER))
     size = snap(marker.width())
     centre = size / 2
-    drawing.put(cell, variant, centre - marker.center().x, 0.0)
+    drawing.put(cell, variant, centre - marker.center().x, LINE_HALF)
 
     # line up to the leads
     lead = space / 2 + width / 2
@@ -626,10 +628,9 @@ def inductor_cell(drawing, name):
     drawing.port(cell, "TopMetal2", "a", 0.0, -LINE_HALF, 1.0, LINE_HALF)
     drawing.port(cell, "TopMetal2", "b", size - 1.0, -LINE_HALF, size, LINE_HALF)
 
-    # Supply rails pass through, with a substrate tie so that the cell
-    # extracted alone puts its winding's capacitance on vss.
+    # vss rail with a substrate tie, so that the cell extracted alone puts
+    # its winding's capacitance on vss
     drawing.port(cell, "Metal1", "vss", 0.0, VSS_Y - 0.3, size, VSS_Y + 0.3)
-    drawing.port(cell, "Metal1", "vdd", 0.0, VDD_Y - 0.3, size, VDD_Y + 0.3)
     tap(drawing, cell, centre - 2.0, VSS_Y - 0.3, centre + 2.0, VSS_Y + 0.5)
     return cell, size, {}
 
@@ -663,6 +664,8 @@ def core_cell(drawing, pads):
     for name, enable, trim in ORDER:
         pad, width, inputs = pads[name]
         drawing.put(cell, pad, x, 0.0)
+        if name in INDUCTORS:
+            drawing.rect(cell, "Metal1", x, VDD_Y - 0.3, x + width, VDD_Y + 0.3)
         for net, px in inputs.items():
             label = enable if net == "en" else f"{trim}_{net[1:]}"
             drawing.port(cell, "Metal2", label, x + px - 0.15, INPUT_Y - 0.6, x + px + 0.15, INPUT_Y)

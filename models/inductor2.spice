@@ -11,9 +11,10 @@
 * section II. The AC analysis sees the resistance at 6 GHz, the operating
 * point the DC resistance. Capacitance is left to the extraction.
 * The leads' resistance is counted and their inductance is not. Beyond one
-* turn the TopMetal1 crossings are left out.
+* turn the TopMetal1 crossings are left out. The third terminal is the
+* substrate of the kit's LVS device, which the model leaves unconnected.
 
-.subckt inductor2 la lb w=2u s=2.1u d=15.48u nr_r=1
+.subckt inductor2 la lb sub w=2u s=2.1u d=15.48u nr_r=1
 
 * ---- Kit and constants -------------------------------------------------------
 .param mu0     = 1.256637e-6

@@ -202,7 +202,7 @@ def test_inductor_halves_land_on_its_two_nets():
     assert capacitors(text) == pytest.approx({("in", "vss"): 17e-15, ("mid", "vss"): 19e-15, ("in", "mid"): 0.05e-15,
                                               ("g", "mid"): 0.5e-15}, rel=1e-6)
     assert farads == pytest.approx(36.55e-15, rel=1e-6)
-    assert "XL in mid inductor2 w=18u s=2.1u d=94u nr_r=1" in text.splitlines()
+    assert "XL in mid vss inductor2 w=18u s=2.1u d=94u nr_r=1" in text.splitlines()
 
 
 def test_inductor_leads_match_in_either_order():

@@ -36,7 +36,7 @@ def impedance(folder, size):
     """(DC resistance, AC resistance, inductance) of the model, one lead grounded."""
     status, output, figures = ngspice(folder, f"""inductor model case
 .include "{MODEL}"
-XL a 0 inductor2 {size}
+XL a 0 0 inductor2 {size}
 idrive 0 a dc 1 ac 1
 .control
 op
@@ -75,7 +75,7 @@ def test_core_winding(tmp_path):
 def test_zero_width_fails(tmp_path):
     status, output, _ = ngspice(tmp_path, f"""inductor model case
 .include "{MODEL}"
-XL a 0 inductor2 w=0 s=2.1u d=94u nr_r=1
+XL a 0 0 inductor2 w=0 s=2.1u d=94u nr_r=1
 idrive 0 a dc 1 ac 1
 .op
 .end
@@ -87,7 +87,7 @@ idrive 0 a dc 1 ac 1
 # Bench
 # ----------------------------------------------------------------------------
 
-STAND_IN = """.subckt ind0p2 a b vdd vss
+STAND_IN = """.subckt ind0p2 a b vss
 R1 a m {r}
 L1 m b {l}
 C1 a vss {c}
