@@ -9,7 +9,7 @@ core_rf bench of lilstep, reference-state insertion loss of the core at 6 GHz
 .include ../cells/pad2.spice
 .include ../cells/pad4.spice
 .include ../cells/pad8.spice
-.include ../cells/ind0p2.spice
+.include ../cells/ind0p25.spice
 .include ../cells/core.spice
 
 vsupply  vdd      0        dc {vdd}

@@ -3,7 +3,7 @@ inductor bench of lilstep, series inductance, resistance, Q and self-resonance
 * inductor.sp  Series inductor driven at one lead, the other grounded
 * ============================================================================
 
-.include ../cells/ind0p2.spice
+.include ../cells/ind0p25.spice
 
 vsupply  vdd      0        dc {vdd}
 
@@ -12,7 +12,7 @@ vsupply  vdd      0        dc {vdd}
 * ----------------------------------------------------------------------------
 
 idrive   0        a        dc 0 ac 1
-xind     a        0        0 ind0p2
+xind     a        0        0 ind0p25
 
 * ----------------------------------------------------------------------------
 * Figures at 6 GHz and the first resonance
@@ -26,10 +26,10 @@ meas ac resonance  when vi(a)=0 fall=1
 let inductance = reactance / (2 * pi * 6e9) * 1e9
 let quality    = reactance / resistance
 let srf        = resonance / 1e9
-echo "ind0p2_l_nh = $&inductance"
-echo "ind0p2_r_ohm = $&resistance"
-echo "ind0p2_q = $&quality"
-echo "ind0p2_srf_ghz = $&srf"
+echo "ind0p25_l_nh = $&inductance"
+echo "ind0p25_r_ohm = $&resistance"
+echo "ind0p25_q = $&quality"
+echo "ind0p25_srf_ghz = $&srf"
 .endc
 
 .end

@@ -606,7 +606,7 @@ def pad_cell(drawing, name):
 
 INDUCTORS = {
     # width, space, inner diameter (um)
-    "ind0p2": (18.0, 2.1, 94.0),
+    "ind0p25": (16.0, 2.1, 112.0),
 }
 IND_LAYER = (27, 0)
 
@@ -645,15 +645,15 @@ def inductor_cell(drawing, name):
 ORDER = [
     ("pad0p25", "en0p25", None),
     ("pad0p5",  "en0p5",  None),
-    ("ind0p2",  None,     None),
+    ("ind0p25", None,     None),
     ("pad1",    "en1",    None),
     ("pad2",    "en2",    None),
-    ("ind0p2",  None,     None),
+    ("ind0p25", None,     None),
     ("pad8",    "en16a",  "t16a"),
     ("pad4",    "en4",    "t4"),
-    ("ind0p2",  None,     None),
+    ("ind0p25", None,     None),
     ("pad8",    "en8",    "t8"),
-    ("ind0p2",  None,     None),
+    ("ind0p25", None,     None),
     ("pad8",    "en16b",  "t16b"),
 ]
 

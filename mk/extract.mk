@@ -2,7 +2,7 @@
 # extract.mk  Extracted netlists of the drawn cells
 # ============================================================================
 
-EXTRACTED_CELLS := pad0p25 pad0p5 pad1 pad2 pad4 pad8 ind0p2 core
+EXTRACTED_CELLS := pad0p25 pad0p5 pad1 pad2 pad4 pad8 ind0p25 core
 LEAF_SCHEMATICS := $(wildcard cells/pad*.spice cells/ind*.spice)
 
 .PHONY: extracted

@@ -64,12 +64,12 @@ def test_kit_default_winding(tmp_path):
 
 
 def test_core_winding(tmp_path):
-    # current sheet at 112 um mean diameter and 0.161 fill: 0.200 nH;
-    # 431.1 um of winding and leads, 23.95 squares
-    rdc, rac, inductance = impedance(tmp_path, "w=18u s=2.1u d=94u nr_r=1")
-    assert inductance == pytest.approx(0.2004e-9, rel=0.01)
-    assert rdc == pytest.approx(0.2635, rel=0.01)
-    assert rac == pytest.approx(0.7269, rel=0.01)
+    # current sheet at 128 um mean diameter and 0.125 fill: 0.2505 nH;
+    # 484.2 um of winding and leads, 30.26 squares
+    rdc, rac, inductance = impedance(tmp_path, "w=16u s=2.1u d=112u nr_r=1")
+    assert inductance == pytest.approx(0.2505e-9, rel=0.01)
+    assert rdc == pytest.approx(0.3329, rel=0.01)
+    assert rac == pytest.approx(0.9184, rel=0.01)
 
 
 def test_zero_width_fails(tmp_path):
@@ -87,16 +87,16 @@ idrive 0 a dc 1 ac 1
 # Bench
 # ----------------------------------------------------------------------------
 
-STAND_IN = """.subckt ind0p2 a b vss
+STAND_IN = """.subckt ind0p25 a b vss
 R1 a m {r}
 L1 m b {l}
 C1 a vss {c}
-.ends ind0p2
+.ends ind0p25
 """
 
 
 def bench(folder, cell):
-    deck = DECK.read_text().replace(".include ../cells/ind0p2.spice", cell)
+    deck = DECK.read_text().replace(".include ../cells/ind0p25.spice", cell)
     return ngspice(folder, deck.replace("vsupply", ".param vdd=1.2\nvsupply", 1))
 
 
@@ -112,13 +112,13 @@ def test_bench_figures(tmp_path, r, l, c):
     status, output, figures = bench(tmp_path, STAND_IN.format(r=r, l=l, c=c))
     assert status == 0, output
     z, resonance = answer(r, l, c)
-    assert figures["ind0p2_l_nh"] == pytest.approx(z.imag / TWO_PI_6G * 1e9, rel=0.005)
-    assert figures["ind0p2_r_ohm"] == pytest.approx(z.real, rel=0.005)
-    assert figures["ind0p2_q"] == pytest.approx(z.imag / z.real, rel=0.005)
-    assert figures["ind0p2_srf_ghz"] == pytest.approx(resonance / 1e9, rel=0.01)
+    assert figures["ind0p25_l_nh"] == pytest.approx(z.imag / TWO_PI_6G * 1e9, rel=0.005)
+    assert figures["ind0p25_r_ohm"] == pytest.approx(z.real, rel=0.005)
+    assert figures["ind0p25_q"] == pytest.approx(z.imag / z.real, rel=0.005)
+    assert figures["ind0p25_srf_ghz"] == pytest.approx(resonance / 1e9, rel=0.01)
 
 
 def test_bench_without_the_cell_prints_nothing(tmp_path):
     status, output, figures = bench(tmp_path, "")
     assert status != 0, output
-    assert not any(name.startswith("ind0p2_") for name in figures)
+    assert not any(name.startswith("ind0p25_") for name in figures)
