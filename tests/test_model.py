@@ -133,6 +133,16 @@ def test_core_order_from_netlist():
     assert chain["p4"] == "pad4"
 
 
+def test_core_inductors_follow_their_pads():
+    links = model.core_links(ROOT / "cells" / "core.spice")
+    names = [link.name for link in links]
+    for link in links:
+        if not link.switched:
+            assert link.cell.startswith("ind")
+    inductors = [names[index - 1] for index, link in enumerate(links) if not link.switched]
+    assert inductors == ["p0p5", "p2", "p4", "p8"]
+
+
 def test_core_order_swapped_fails():
     with pytest.raises(ModelError, match="pads run p0p25, p0p5, p1, p2, p4, p16a"):
         model.core_chain(CASES / "core_swapped.spice")
