@@ -738,7 +738,6 @@ def main(folder):
     for name in INDUCTORS:
         pads[name] = inductor_cell(drawing, name)
         drawing.write(pads[name][0], os.path.join(folder, f"{name}.gds"))
-    drawing.write(drawing.layout.cell("sw8"), os.path.join(folder, "sw8.gds"))
     drawing.write(core_cell(drawing, pads), os.path.join(folder, "core.gds"))
 
 

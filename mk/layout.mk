@@ -3,7 +3,7 @@
 # ============================================================================
 
 PYTHON_EXE ?= python3
-GDS_CELLS  := sw8 pad0p25 pad0p5 pad1 pad2 pad4 pad8 ind0p25 core
+GDS_CELLS  := pad0p25 pad0p5 pad1 pad2 pad4 pad8 ind0p25 core
 GDS        := $(GDS_CELLS:%=build/gds/%.gds)
 
 .PHONY: gds drc layout-png
