@@ -26,6 +26,7 @@ OUT         = ROOT / "build" / "line_inductance"
 MU0         = 4e-7 * math.pi
 LINE_LAYER  = (134, 0)      # TopMetal2
 LINE_BAND   = 0.1           # half height of the band along y = 0 that finds the line
+LINE_WIDTH  = 2e-6
 FIGURES     = ["il_ref_6g_db", "s11_worst_db", "s22_worst_db", "err_4_db", "err_8_db", "err_16_db",
                "err_31p75_db", "phase_worst_6g_deg", "err_16_8g_db"]
 
@@ -64,13 +65,35 @@ def model_constants(path=None):
     return found
 
 
-def shares(lengths, total_h):
-    """The line's inductance split over the cells by their share of its length, then half of
-    each cell's to each of its edges: [(at rfin), (between cells 1 and 2), ..., (at rfout)]."""
-    whole = sum(lengths)
-    if whole <= 0 or any(length < 0 for length in lengths):
-        raise BenchError(f"line lengths {lengths} cannot be shared")
-    own = [total_h * length / whole for length in lengths]
+def collinear_mutual(first, second, gap):
+    """Mutual inductance of two filaments in line, a gap apart, in H (Grover, "Inductance
+    Calculations", chapter 2)."""
+    if min(first, second) <= 0 or gap < 0:
+        raise BenchError(f"filaments of {first:g} and {second:g} m, {gap:g} m apart, cannot be coupled")
+
+    def term(length):
+        return length * math.log(length) if length > 0 else 0.0
+    return MU0 / (4 * math.pi) * (term(first + second + gap) - term(first + gap) - term(second + gap) + term(gap))
+
+
+def piece_inductances(pieces, width, thickness):
+    """Inductance of each straight piece of the line, (start, end) in m: its own partial
+    inductance and its mutual inductance to every other piece, which all carry the line's current."""
+    found = []
+    for index, (start, end) in enumerate(pieces):
+        total = bar_inductance(end - start, width, thickness)
+        for other, (other_start, other_end) in enumerate(pieces):
+            if other != index:
+                gap = max(other_start - end, start - other_end)
+                total += collinear_mutual(end - start, other_end - other_start, max(gap, 0.0))
+        found.append(total)
+    return found
+
+
+def edges(own):
+    """Half of each cell's value at each of its edges: [rfin, between cells 1 and 2, ..., rfout]."""
+    if not own or any(value < 0 for value in own):
+        raise BenchError(f"values {own} cannot be put at the cells' edges")
     return [own[0] / 2] + [(left + right) / 2 for left, right in zip(own, own[1:])] + [own[-1] / 2]
 
 
@@ -78,8 +101,9 @@ def shares(lengths, total_h):
 # Drawing
 # ----------------------------------------------------------------------------
 
-def line_lengths(gds=CORE_GDS):
-    """[(cell, length of TopMetal2 along y = 0 in um)] of the core's cells from rfin to rfout."""
+def line_pieces(gds=CORE_GDS):
+    """[(cell, [(start, end) in um])] of the TopMetal2 line along y = 0 in each of the core's
+    cells, from rfin to rfout."""
     import klayout.db as db
 
     if not Path(gds).is_file():
@@ -94,13 +118,14 @@ def line_lengths(gds=CORE_GDS):
         raise BenchError(f"{gds} has no TopMetal2")
     cells = []
     for instance in top.each_inst():
-        child = instance.cell
-        box = instance.dbbox()
-        region = db.Region(child.begin_shapes_rec(layer)).transformed(instance.cplx_trans)
-        band = db.Region(db.Box(box.left * 1000 - 1, -LINE_BAND * 1000, box.right * 1000 + 1, LINE_BAND * 1000))
-        length = sum(polygon.bbox().width() for polygon in (region & band).merged().each()) * layout.dbu
-        cells.append((box.left, child.name, length))
-    return [(name, length) for _, name, length in sorted(cells)]
+        box = instance.bbox()
+        region = db.Region(instance.cell.begin_shapes_rec(layer)).transformed(instance.cplx_trans)
+        band = db.Region(db.Box(box.left - 1, round(-LINE_BAND / layout.dbu), box.right + 1,
+                                round(LINE_BAND / layout.dbu)))
+        spans = sorted((polygon.bbox().left * layout.dbu, polygon.bbox().right * layout.dbu)
+                       for polygon in (region & band).merged().each())
+        cells.append((box.left, instance.cell.name, spans))
+    return [(name, spans) for _, name, spans in sorted(cells)]
 
 
 def core_order(path=CORE_FILE):
@@ -171,17 +196,21 @@ def run_corner(corner, constants):
     header = folder / "header.spice"
     shutil.copy(signed / "header.spice", header)
 
-    cells = line_lengths()
+    cells = line_pieces()
     order = core_order()
     names = [words[-1].lower() for words in order]
     if [name for name, _ in cells] != names:
         raise BenchError(f"drawn cells {[name for name, _ in cells]} differ from the core's {names}")
-    lengths = [length * 1e-6 for _, length in cells]
-    total = bar_inductance(sum(lengths), 2e-6, constants["thick"])
-    inductances = shares(lengths, total)
-    pieces = [lengths[0] / 2] + [(a + b) / 2 for a, b in zip(lengths, lengths[1:])] + [lengths[-1] / 2]
-    resistances = [strip_resistance(piece, 2e-6, constants["rsheet"], constants["thick"], constants["fq"])
-                   if piece > 0 else (0.0, 0.0) for piece in pieces]
+    pieces = [(start * 1e-6, end * 1e-6) for _, spans in cells for start, end in spans]
+    owner = [index for index, (_, spans) in enumerate(cells) for _ in spans]
+    each = piece_inductances(pieces, LINE_WIDTH, constants["thick"])
+    own_h = [sum(value for value, cell in zip(each, owner) if cell == index) for index in range(len(cells))]
+    own_m = [sum(end - start for (start, end), cell in zip(pieces, owner) if cell == index)
+             for index in range(len(cells))]
+    inductances = edges(own_h)
+    resistances = [strip_resistance(length, LINE_WIDTH, constants["rsheet"], constants["thick"], constants["fq"])
+                   if length > 0 else (0.0, 0.0) for length in edges(own_m)]
+    total = sum(each)
 
     # The signed-off netlist's extracted core gives way to the pads' own
     # extractions strung through the line, once with no line at all, so that
@@ -208,7 +237,7 @@ def run_corner(corner, constants):
         if run.returncode != 0:
             raise BenchError(f"rf on the strung pads ({variant}) failed at {corner}; see {run_folder / 'rf.log'}")
         strung[variant] = rf_figures(run.stdout)
-    return plain, strung["pads"], strung["line"], total, sum(lengths)
+    return plain, strung["pads"], strung["line"], total, sum(own_m)
 
 
 def main(argv=None):

@@ -49,17 +49,51 @@ def test_strip_resistance_near_dc_is_the_sheet():
     assert ac == pytest.approx(dc, rel=1e-3)
 
 
-@pytest.mark.parametrize("lengths, expected", [
+def test_halves_of_a_bar_add_up_with_their_mutual():
+    # L(l) = 2 L(l/2) + 2 M(l/2, l/2, 0) for a bar long against its section
+    whole = line.bar_inductance(400e-6, 2e-6, 3e-6)
+    half = line.bar_inductance(200e-6, 2e-6, 3e-6)
+    assert whole == pytest.approx(2 * half + 2 * line.collinear_mutual(200e-6, 200e-6, 0.0), rel=0.01)
+
+
+def test_mutual_known_answer_and_symmetry():
+    # 1e-7 x (300 ln 300 - 2 x 150 ln 150 + 0) um = 1e-7 x 300 ln 2 um = 20.8 pH
+    assert line.collinear_mutual(100e-6, 100e-6, 100e-6) == pytest.approx(
+        1e-7 * (300e-6 * math.log(300e-6) - 2 * 200e-6 * math.log(200e-6) + 100e-6 * math.log(100e-6)))
+    assert line.collinear_mutual(50e-6, 200e-6, 10e-6) == pytest.approx(line.collinear_mutual(200e-6, 50e-6, 10e-6))
+    assert line.collinear_mutual(100e-6, 100e-6, 1e-6) > line.collinear_mutual(100e-6, 100e-6, 100e-6) > 0
+
+
+def test_mutual_of_nothing_fails():
+    with pytest.raises(BenchError, match="cannot be coupled"):
+        line.collinear_mutual(0.0, 100e-6, 1e-6)
+
+
+def test_pieces_of_one_bar_give_the_bar():
+    pieces = [(0.0, 100e-6), (100e-6, 250e-6), (250e-6, 400e-6)]
+    assert sum(line.piece_inductances(pieces, 2e-6, 3e-6)) == pytest.approx(
+        line.bar_inductance(400e-6, 2e-6, 3e-6), rel=0.02)
+
+
+def test_far_pieces_couple_less():
+    near = line.piece_inductances([(0.0, 100e-6), (110e-6, 210e-6)], 2e-6, 3e-6)
+    far = line.piece_inductances([(0.0, 100e-6), (400e-6, 500e-6)], 2e-6, 3e-6)
+    alone = line.bar_inductance(100e-6, 2e-6, 3e-6)
+    assert near[0] > far[0] > alone
+    assert near[0] == pytest.approx(near[1])
+
+
+@pytest.mark.parametrize("own, expected", [
     ([1.0, 3.0], [0.5, 2.0, 1.5]),
     ([3.0, 1.0], [1.5, 2.0, 0.5]),
 ])
-def test_shares_follow_length_in_both_orders(lengths, expected):
-    assert line.shares(lengths, 4.0) == pytest.approx(expected)
+def test_edges_in_both_orders(own, expected):
+    assert line.edges(own) == pytest.approx(expected)
 
 
-def test_shares_of_nothing_fail():
-    with pytest.raises(BenchError, match="cannot be shared"):
-        line.shares([0.0, 0.0], 1e-9)
+def test_edges_of_nothing_fail():
+    with pytest.raises(BenchError, match="cannot be put"):
+        line.edges([])
 
 
 # ----------------------------------------------------------------------------
