@@ -366,16 +366,19 @@ def buffers(drawing, cell, x0, y0, count):
 # ----------------------------------------------------------------------------
 # Drawn for the a side, with the line node at the top and the gate tracks at
 # the bottom, and mirrored for the b side. The trim branches are unit rppd
-# segments of one size in one row with an end dummy at each side.
+# segments of one size in one row with an end dummy at each side. In a
+# trimmed arm that row stands just above the trim switches, and the main
+# resistor stays above the taller shunt switch at its right.
 
 UNIT_W, UNIT_L = 0.5, 2.33
-UNIT_PITCH     = 1.5
+UNIT_PITCH     = 1.35   # SalBlock space of neighbouring units
 RES_Y          = 7.0
+UNIT_Y         = 2.6
 TRACK_PITCH    = 0.65
 # units of each branch, series (s) or parallel (p), LSB first
 BRANCHES = [("s", 4), ("s", 2), ("s", 1), ("p", 2), ("p", 4)]
 # left edge of each trim switch and of the shunt switch in the arm
-TRIM_X   = [6.0, 8.9, 10.6, 12.7, 15.9]
+TRIM_X   = [5.5, 8.2, 9.8, 12.25, 15.4]
 TRIM_W   = [(0.5, 1), (1.0, 1), (2.0, 2), (4.0, 4), (8.0, 8)]
 
 
@@ -391,8 +394,11 @@ TRACKS = ["gp", "", "g4", "g3", "g2", "g1", "g0", "", "gs"]
 
 def arm_rail(main, trims=False):
     """Height of the a rail. A trimmed arm's narrow rail clears the Metal2
-    pads of its series ends by exactly the Metal2 space."""
-    return RES_Y + max(UNIT_L, main[1]) + (0.89 if trims else 1.3)
+    pads of its series ends by exactly the Metal2 space, and steps up to the
+    main resistor's head at its right end."""
+    if trims:
+        return UNIT_Y + UNIT_L + 0.89
+    return RES_Y + max(UNIT_L, main[1]) + 1.3
 
 
 def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
@@ -400,9 +406,9 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
     cell = drawing.cell(name)
     top_heads, bottom_heads = {}, {}
 
-    def resistor(x, width, length):
-        drawing.place(cell, "rppd", rppd(width, length), x, RES_Y)
-        return rppd_heads(x, RES_Y, width, length)
+    def resistor(x, width, length, y=RES_Y):
+        drawing.place(cell, "rppd", rppd(width, length), x, y)
+        return rppd_heads(x, y, width, length)
 
     def join(points, layer="Metal1"):
         drawing.wire(cell, layer, 0.3, points)
@@ -414,19 +420,19 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
         xs = [UNIT_PITCH * (i + 1) for i in range(count + 1)]
         ends, dummies = [], []
         for x in [0.0] + xs:
-            resistor(x, UNIT_W, UNIT_L)
+            resistor(x, UNIT_W, UNIT_L, UNIT_Y)
 
         # end dummies, both heads on vss: to the tie below at the left, to the
         # shunt switch's source bus at the right
         for x, strap in ((0.0, UNIT_W + 0.45), (xs[-1], UNIT_W + 0.45)):
-            low, high = rppd_heads(x, RES_Y, UNIT_W, UNIT_L)
+            low, high = rppd_heads(x, UNIT_Y, UNIT_W, UNIT_L)
             join([(low[0], low[1]), (x + strap, low[1]), (x + strap, high[1]), (high[0], high[1])])
             dummies.append(x + strap)
 
         # branches
         unit = 0
         for kind, n in BRANCHES:
-            heads = [rppd_heads(xs[unit + i], RES_Y, UNIT_W, UNIT_L) for i in range(n)]
+            heads = [rppd_heads(xs[unit + i], UNIT_Y, UNIT_W, UNIT_L) for i in range(n)]
             if kind == "p" or n == 1:
                 a_heads += [high for _, high in heads]
                 if n > 1:
@@ -439,8 +445,8 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
                     join([heads[i][pick], heads[i + 1][pick]])
                 ends.append(("high", heads[-1][1]))
             unit += n
-        main_x = xs[-1] + 2.0
-        shunt_x = main_x - 1.7
+        shunt_x = xs[-1] + 1.7
+        main_x = shunt_x + 1.7
     else:
         shunt_x = 1.0
         main_x = shunt_x + shunt[1] * MOS_PITCH + MOS_EDGE + 0.8
@@ -450,12 +456,19 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
     # a rail on Metal2 above the heads
     right_edge = main_x + main[0] + 0.5
     if trims:
-        drawing.rect(cell, "Metal2", a_heads[0][0] - 0.15, rail - 0.15, right_edge, rail + 0.15)
+        step = main_x - 0.5
+        drawing.wire(cell, "Metal2", 0.3, [(a_heads[0][0], rail), (step, rail), (step, main_high[1]),
+                                           (right_edge - 0.15, main_high[1])])
+        drawing.via(cell, main_high[0], main_high[1], "Metal1", "Metal2")
+        for head in a_heads[:-1]:
+            join([head, (head[0], rail)])
+            drawing.via(cell, head[0], rail, "Metal1", "Metal2")
+        rail = main_high[1]
     else:
         drawing.rect(cell, "Metal2", 0.0, rail - 0.25, right_edge, rail + 0.25)
-    for head in a_heads:
-        join([head, (head[0], rail)])
-        drawing.via(cell, head[0], rail, "Metal1", "Metal2")
+        for head in a_heads:
+            join([head, (head[0], rail)])
+            drawing.via(cell, head[0], rail, "Metal1", "Metal2")
 
     # switches, ma bus below them
     gates = []
@@ -485,8 +498,8 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
     vss_x = max(device["right"], main_x + main[0]) + 0.6
     tie_y = track_y(len(TRACKS)) - drop - 0.4
     if trims:
-        join([(dummies[0], RES_Y - 0.28), (dummies[0], tie_y - 0.3)])
-        join([(dummies[1], RES_Y - 0.28), (dummies[1], device["top"])])
+        join([(dummies[0], UNIT_Y - 0.28), (dummies[0], tie_y - 0.3)])
+        join([(dummies[1], UNIT_Y - 0.28), (dummies[1], device["top"]), (device["even"][0], device["top"])])
     drawing.rect(cell, "Metal1", device["even"][-1] - 0.08, device["top"] - 0.2, vss_x + 0.15, device["top"] + 0.2)
     join([(vss_x, device["top"]), (vss_x, tie_y)])
     tap(drawing, cell, 0.0, tie_y - 0.6, vss_x + 0.4, tie_y)
