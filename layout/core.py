@@ -168,7 +168,9 @@ def switch_rows(fingers, iso_length, compact):
 # A compact switch's strips are contacted only over the CONTACT_SHARE of each
 # finger next to their own bus, so that the a and b strips of Metal1 barely
 # run side by side. The silicided diffusion then carries the current along the
-# rest of the finger.
+# rest of the finger, which adds roughly 0.5 ohm to the 4 ohm switch (estimated
+# at 7 ohm/sq). The extracted netlist holds no diffusion resistance, so the
+# benches do not show it.
 CONTACT_SHARE = 0.5
 
 
