@@ -21,7 +21,6 @@ LAYERS = {
     "Via2":     29,  "Metal3":   30,  "NWell":    31,  "nBuLay":   32,
     "Via3":     49,  "Metal4":   50,  "Via4":     66,  "Metal5":   67,
     "TopVia1": 125,  "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
-    "HeatTrans": 51,
 }
 DRAWING, PIN, LABEL = 0, 2, 25
 GRID = 0.005
@@ -165,43 +164,6 @@ def switch_rows(fingers, iso_length, compact):
     return snap(iso_length - 2 * ISO_WELL - span - 2.28), span
 
 
-# A compact switch's strips are contacted only over the CONTACT_SHARE of each
-# finger next to their own bus, so that the a and b strips of Metal1 barely
-# run side by side. The silicided diffusion then carries the current along the
-# rest of the finger, which adds roughly 0.5 ohm to the 4 ohm switch (estimated
-# at 7 ohm/sq). The extracted netlist holds no diffusion resistance, so the
-# benches do not show it.
-CONTACT_SHARE = 0.5
-
-
-def split_switch(drawing, cell, width, fingers, x, y, share):
-    """The kit's NMOS turned by 90 degrees at (x, y), copied flat with the
-    contacts and Metal1 of even strips kept on the left of the fingers and
-    those of odd strips on the right."""
-    variant = drawing.layout.create_cell("nmos", "SG13_dev", {"w": f"{width}u", "l": "0.13u", "ng": fingers})
-    turn = db.DCplxTrans(1.0, 90, False, snap(x), snap(y))
-    finger = width / fingers
-    metal1, cont = drawing.layer("Metal1"), drawing.layer("Cont")
-    kept = {}
-    for shape in variant.shapes(cont).each():
-        box = shape.dbox
-        strip = round((box.left - 0.07) / MOS_PITCH)
-        # local y runs from the b side (0) to the a side (finger)
-        if (box.bottom >= finger * (1 - share)) if strip % 2 == 0 else (box.top <= finger * share):
-            cell.shapes(cont).insert(box.transformed(turn))
-            kept.setdefault(strip, []).append(box)
-    for strip, boxes in kept.items():
-        low = max(0.0, min(box.bottom for box in boxes) - 0.07)
-        high = min(finger, max(box.top for box in boxes) + 0.07)
-        left = 0.07 + strip * MOS_PITCH
-        cell.shapes(metal1).insert(db.DBox(left, low, left + 0.16, high).transformed(turn))
-    for name in ("Activ", "GatPoly", "HeatTrans"):
-        layer = drawing.layer(name)
-        for shape in variant.shapes(layer).each():
-            if shape.is_box() or shape.is_polygon():
-                cell.shapes(layer).insert(shape.dpolygon.transformed(turn))
-
-
 def switch_cell(drawing, name, width, fingers, iso_length, compact=False):
     cell = drawing.cell(name)
     finger = width / fingers
@@ -213,11 +175,8 @@ def switch_cell(drawing, name, width, fingers, iso_length, compact=False):
 
     # switch
     xa = snap((HOLE - finger) / 2)
-    if compact:
-        split_switch(drawing, cell, width, fingers, xa + finger, yd, CONTACT_SHARE)
-    else:
-        drawing.place(cell, "nmos", {"w": f"{width}u", "l": "0.13u", "ng": fingers},
-                      xa + finger, yd, rotation=90)
+    drawing.place(cell, "nmos", {"w": f"{width}u", "l": "0.13u", "ng": fingers},
+                  xa + finger, yd, rotation=90)
     a_bus = (xa - 1.5, xa - 0.25)
     b_bus = (xa + finger + 0.25, xa + finger + 1.5)
     drawing.rect(cell, "Metal1", a_bus[0], yd, a_bus[1], yd + span)
