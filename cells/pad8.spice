@@ -53,7 +53,7 @@ XRNW   dnw  vdd  vss rppd w=0.5u l=100u b=0                  ; 52 k, deep n-well
 
 * ---- Shunt arm at a ----------------------------------------------------------
 * Trim branches are drawn from one 1.35 kohm rppd unit (0.5 x 2.33 um).
-XRA    a    ma   vss rppd w=2u   l=0.61u b=0   ; 114 ohm, code 0 end, centres the corners' codes
+XRA    a    ma   vss rppd w=2u   l=0.58u b=0   ; 110 ohm, code 0 end, centres the corners' codes
 XRA0A  a    na0a vss rppd w=0.5u l=2.33u b=0   ; LSB branch, four units in series, 5.4 k, 0.05 dB
 XRA0B  na0a na0b vss rppd w=0.5u l=2.33u b=0
 XRA0C  na0b na0c vss rppd w=0.5u l=2.33u b=0
@@ -77,7 +77,7 @@ XMA4   ka4  g4   ma  vss sg13_lv_nmos w=8u   l=0.13u ng=8
 XMPA   ma   gp   vss vss sg13_lv_nmos w=36u   l=0.13u ng=9   ; 20 ohm, 15 % of the arm, kept narrow because its off capacitance loads the line in bypass
 
 * ---- Shunt arm at b ----------------------------------------------------------
-XRB    b    mb   vss rppd w=2u   l=0.61u b=0
+XRB    b    mb   vss rppd w=2u   l=0.58u b=0
 XRB0A  b    nb0a vss rppd w=0.5u l=2.33u b=0
 XRB0B  nb0a nb0b vss rppd w=0.5u l=2.33u b=0
 XRB0C  nb0b nb0c vss rppd w=0.5u l=2.33u b=0

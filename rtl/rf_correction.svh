@@ -2,11 +2,12 @@
 // rf_correction.svh  RF code correction of each trimmed pad
 // ============================================================================
 
-// The calibration level's shift at RF partly cancels the states' fall of
-// error with frequency, so every RF error row was lowest with no correction
-// (rf bench, all four corners). The values stay here to be set per pad.
+// Every state's attenuation falls with frequency, so each trimmed pad is set
+// above its calibration-level code by about half of its state's fall over
+// 0.5 to 6 GHz. The sequencer subtracts these values from the calibrated
+// codes, so a negative value raises the code and the attenuation.
 
-localparam int RF_CORRECTION_P16A = 0;
-localparam int RF_CORRECTION_P16B = 0;
-localparam int RF_CORRECTION_P8 = 0;
-localparam int RF_CORRECTION_P4 = 0;
+localparam int RF_CORRECTION_P16A = -1;
+localparam int RF_CORRECTION_P16B = -2;
+localparam int RF_CORRECTION_P8   = -3;
+localparam int RF_CORRECTION_P4   = -2;
