@@ -44,4 +44,20 @@ XMRP2   qb   q    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XMRN1   qb   onb  qr1  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XMRN2   qr1  q    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
+* ---- Estimated parasitics -------------------------------------------------
+* The 28 devices sit in a block of about 20 by 15 um. Minimum-width Metal1 is
+* taken at 0.1 fF/um and the 1 um tail strap at 0.15 fF/um, as in the preamp.
+* The run from the preamp to inp and inn is counted in the preamp. Both sides
+* of the latch get the same load.
+CWCLKB  clkb  vss  2.5f        ; 25 um, tail gate and four reset gates
+CWTAIL  tail  vss  1.2f        ; 8 um strap, tail drain and pair sources
+CWXN    xn    vss  0.6f        ; 6 um, pair drain, cross-pair source, reset
+CWXP    xp    vss  0.6f
+CWON    on    vss  1.2f        ; 12 um, cross-coupled gates, reset and buffer
+CWOP    op    vss  1.2f
+CWONB   onb   vss  0.8f        ; 8 um, buffer to the SR latch
+CWOPB   opb   vss  0.8f
+CWQ     q     vss  1.0f        ; 10 um, SR cross-coupling and output
+CWQB    qb    vss  1.0f
+
 .ends latch

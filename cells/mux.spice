@@ -75,4 +75,27 @@ XMCLN   inn  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMCLT   tap  enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMCLV   vinx enb  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
+* ---- Estimated parasitics -------------------------------------------------
+* The decode sits as two rows of minimum devices, about 20 um long, beside
+* the switches, and the preamp's input pair about 30 um away. Minimum-width
+* Metal1 or Metal2 is taken at 0.1 fF/um: the kit's Magic extraction rules
+* give 0.085 fF/um to the substrate for a 0.16 um Metal1 line, and part of
+* the coupling to its neighbours adds the rest. inp and inn, and vinx and
+* tap, are routed alike, so neither mux order sees more load.
+CWVIN   vin   vss  1.0f        ; 10 um Metal2 stub from rfout
+CWVX    vinx  vss  1.5f        ; 15 um Metal1, enable gate to two swap gates
+CWTAP   tap   vss  1.5f        ; 15 um Metal1, select gates to two swap gates
+CWINP   inp   vss  3.0f        ; 30 um Metal2 to the preamp's edge
+CWINN   inn   vss  3.0f
+CWENB   enb   vss  3.5f        ; 35 um, four NOR gates, four clamps, one enable gate
+CWENA   ena   vss  1.2f        ; 12 um, one enable gate
+CWSTR   str   vss  2.0f        ; 20 um, one gate on each swap side
+CWSTRB  strb  vss  2.0f
+CWCRS   crs   vss  2.0f
+CWCRSB  crsb  vss  2.0f
+CWPK8   pk8   vss  1.2f        ; 12 um, one select gate
+CWPK8B  pk8b  vss  1.2f
+CWPK4   pk4   vss  1.2f
+CWPK4B  pk4b  vss  1.2f
+
 .ends mux

@@ -50,4 +50,26 @@ XRLN2   outp vss  vss       rppd         w=0.5u  l=38.4u  b=0
 XCOP    outp vss  cap_cmim w=4.5u l=4.5u
 XCON    outn vss  cap_cmim w=4.5u l=4.5u
 
+* ---- Estimated parasitics -------------------------------------------------
+* The 10 um fingers sit in three rows: the tail mirror (68 fingers, about
+* 70 um), the interdigitated input pair (32 fingers) and the second stage with
+* its mirror (42 fingers). The 4 pF bias capacitor and the resistors lie
+* beside them, and the latch next to the outputs. Minimum-width Metal1 or
+* Metal2 is taken at 0.1 fF/um and a 1 um source strap at 0.15 fF/um. The
+* kit's Magic extraction rules give 0.085 and 0.114 fF/um to the substrate
+* for those Metal1 widths, and part of the coupling to neighbours adds the
+* rest. The capacitors' bottom plates sit on supplies.
+CWINP   inp   vss  4.0f        ; 40 um, gate straps of 16 fingers from the cell edge
+CWINN   inn   vss  4.0f
+CWTAIL  tail  vss  16f         ; 110 um strap, pair sources and 68 tail drains
+CWMN    mn    vss  5.5f        ; 55 um, pair drains, load head, second-stage gate
+CWMP    mp    vss  5.5f
+CWTL2   tail2 vss  7.5f        ; 50 um strap, second pair and 34 tail drains
+CWOUTP  outp  vss  5.0f        ; 50 um, drains, load, filter and the run to the latch
+CWOUTN  outn  vss  5.0f
+CWBIAS  bias  vss  12f         ; 120 um, gate straps of the three mirror rows
+CWREF   ref   vss  1.5f        ; 15 um, reference gate and two resistor heads
+CWSINK  sink  vss  1.0f        ; 10 um, resistor head to the sink switch
+CWPDB   pdb   vss  2.0f        ; 20 um, sink and hold-off gates
+
 .ends preamp
