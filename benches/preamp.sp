@@ -1,4 +1,4 @@
-preamp: gain, offset, noise, current and settling of the preamplifier into the latch
+preamp: gain, offset, noise, current, settling and power-up of the preamplifier into the latch
 * ============================================================================
 * preamp.sp  Preamplifier loaded by the latch, mux-like source resistance
 * ============================================================================
@@ -102,6 +102,54 @@ tran 1n 400n
 meas tran ipd avg i(Vdd) from=300n to=400n
 let pd_current_ua = -ipd * 1e6
 echo "pd_current_ua = $&pd_current_ua"
+
+* ---- Power-up --------------------------------------------------------------
+* pd falls at 100 ns with the inputs held as in the first operating point of
+* each common mode. powerup_ns runs from pd crossing mid-supply until the output
+* stays within 0.1 mV input-referred of that operating point, the worse of
+* the two. The sequencer lowers pd 1050 ns (10.5 cycles at 10 MHz) before
+* the first strobe, and powerup_margin_ns is what is left of that. A run
+* that stops short or ends outside the band prints no power-up figure.
+setplot const
+let given_ns = 1050
+let half = 0.5 * vddval
+let band = gain * 0.1e-3
+let worst_ns = 0
+let powerup_failed = 0
+alter @Vpd[pwl] = [ 0 $&vddval 100n $&vddval 101n 0 ]
+foreach level 60 150
+  let level_hi = $level * 1e-3 + 0.5e-3
+  let level_lo = $level * 1e-3 - 0.5e-3
+  alter @Vinp[pwl] = [ 0 $&level_hi 2u $&level_hi ]
+  alter @Vinn[pwl] = [ 0 $&level_lo 2u $&level_lo ]
+  tran 0.5n 2u
+  let tlast = time[length(time) - 1]
+  let tpd = -1
+  let tpu = -1
+  let half_pu = const.half
+  let band_pu = const.band
+  let err = abs(v(outp) - v(outn) - const.dpos{$level})
+  let err_end = err[length(err) - 1]
+  meas tran tpd when v(pd)=$&half_pu fall=1
+  meas tran tpu when err=$&band_pu fall=last
+  if (tlast lt 1999n) or (err_end gt band_pu) or (tpd lt 0) or (tpu lt tpd)
+    let const.powerup_failed = 1
+  else
+    let settle_pu_ns = (tpu - tpd) * 1e9
+    if settle_pu_ns gt const.worst_ns
+      let const.worst_ns = settle_pu_ns
+    end
+  end
+end
+setplot const
+if powerup_failed
+  echo "preamp: no settling found after power-up, no power-up figures"
+else
+  let powerup_ns = worst_ns
+  let powerup_margin_ns = given_ns - powerup_ns
+  echo "powerup_ns = $&powerup_ns"
+  echo "powerup_margin_ns = $&powerup_margin_ns"
+end
 .endc
 
 .end

@@ -144,8 +144,8 @@ pad, clamped to 0 to 31. The corrections are 0 in this design, because every RF 
 
 During calibration a 0.4 V DC level enters RFIN through the 50 ohm source, RFOUT is terminated in 50 ohm and clk
 runs at 10 MHz. An asynchronous reset clears every register. After ``rst_n`` rises, the release passes a two-stage
-synchronizer, and the preamplifier powers up and the mux is enabled on the third rising edge. Four power-up cycles
-follow.
+synchronizer, and the preamplifier powers up and the mux is enabled on the third rising edge. Eight power-up cycles
+follow, so that the preamplifier has settled before the first sample at every corner.
 
 The pads are trimmed in the order p16a, p16b, p8 and p4, against tap8 for the 8 dB pads and tap4 for p4. The taps
 are set to 8.025 dB and 4.025 dB, half a trim step beyond nominal. Each pad gets a 5-bit successive-approximation
@@ -172,9 +172,9 @@ Step                                                    Cycles
 ======================================================  =======
 Reset synchronizer                                      2
 Power-up edge                                           1
-Power-up                                                4
+Power-up                                                8
 Decisions (4 pads, 2 searches, 5 bits, 3 cycles each)   120
-Total, ``rst_n`` rising to ``done`` rising               127
+Total, ``rst_n`` rising to ``done`` rising               131
 ======================================================  =======
 
 When ``done`` rises, the preamplifier powers down and the mux opens. A search that ends at code 0 or 31 raises

@@ -10,7 +10,8 @@ Calibration
 
 An asynchronous reset clears every register. Its release passes through a
 two-stage synchronizer, so the preamplifier powers up and the mux is enabled
-on the third rising edge after ``rst_n`` rises. Four power-up cycles follow.
+on the third rising edge after ``rst_n`` rises. Eight power-up cycles
+follow, which the preamplifier needs to settle at ss_cold.
 
 The pads are trimmed in the order p16a, p16b, p8 and p4. Each gets a 5-bit
 successive-approximation search with ``swap`` low and then one with ``swap``
@@ -39,8 +40,8 @@ next reset.
 falling-edge register. The two never change on the same edge, so neither
 output glitches.
 
-``done`` rises 127 cycles after ``rst_n`` rises (two synchronizer cycles,
-one power-up edge, four power-up cycles and 40 decisions of three cycles).
+``done`` rises 131 cycles after ``rst_n`` rises (two synchronizer cycles,
+one power-up edge, eight power-up cycles and 40 decisions of three cycles).
 The preamplifier then powers down and the mux opens.
 
 After done

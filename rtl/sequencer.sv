@@ -46,7 +46,7 @@ module sequencer #(
   localparam logic [1:0] PAD_P4   = 2'd3;
 
   localparam logic [4:0] CODE_START    = 5'd16;
-  localparam logic [1:0] POWERUP_LAST  = 2'd3;
+  localparam logic [2:0] POWERUP_LAST  = 3'd7;
   localparam logic [1:0] STEP_COMPARE  = 2'd2;
 
   // ---- Helpers ---------------------------------------------------------------
@@ -96,7 +96,7 @@ module sequencer #(
   // ---- State registers -------------------------------------------------------
 
   state_t          state;
-  logic [1:0]      wait_count;
+  logic [2:0]      wait_count;
   logic [1:0]      pad;
   logic            order;
   logic [2:0]      bit_index;
@@ -106,7 +106,7 @@ module sequencer #(
   logic            failed;
 
   state_t          state_next;
-  logic [1:0]      wait_count_next;
+  logic [2:0]      wait_count_next;
   logic [1:0]      pad_next;
   logic            order_next;
   logic [2:0]      bit_index_next;
@@ -150,11 +150,11 @@ module sequencer #(
     case (state)
       IDLE: begin
         state_next      = POWERUP;
-        wait_count_next = 2'd0;
+        wait_count_next = 3'd0;
       end
 
       POWERUP: begin
-        wait_count_next = wait_count + 2'd1;
+        wait_count_next = wait_count + 3'd1;
         if (wait_count == POWERUP_LAST) begin
           state_next     = CALIBRATE;
           pad_next       = PAD_P16A;
@@ -206,7 +206,7 @@ module sequencer #(
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state        <= IDLE;
-      wait_count   <= 2'd0;
+      wait_count   <= 3'd0;
       pad          <= PAD_P16A;
       order        <= 1'b0;
       bit_index    <= 3'd4;

@@ -12,7 +12,7 @@ module sequencer_tb;
   localparam int  CALIBRATIONS    = 300;
   localparam int  ABORT_EVERY     = 8;
   localparam int  CYCLE_LIMIT     = 200;
-  localparam int  POWERUP_CYCLES  = 4;
+  localparam int  POWERUP_CYCLES  = 8;
   localparam int  DECISIONS       = 40;
   localparam int  ATTEN_TRIALS    = 12;
   localparam int  REPORT_LIMIT    = 20;
