@@ -110,11 +110,13 @@ echo "pd_current_ua = $&pd_current_ua"
 
 * ---- Power-up --------------------------------------------------------------
 * pd falls at 100 ns with the inputs held as in the first operating point of
-* each common mode. powerup_ns runs from pd crossing mid-supply until the output
-* stays within 0.1 mV input-referred of that operating point, the worse of
-* the two. The sequencer lowers pd 1050 ns (10.5 cycles at 10 MHz) before
-* the first strobe, and powerup_margin_ns is what is left of that. A run
-* that stops short or ends outside the band prints no power-up figure.
+* each common mode. powerup_ns runs from pd crossing mid-supply until the
+* output stays within 0.1 mV input-referred of that operating point, the
+* worse of the two. The sequencer lowers pd 1050 ns (10.5 cycles at 10 MHz)
+* before the first strobe, and powerup_margin_ns is what is left of that.
+* given_ns must follow rtl/sequencer.sv. The logic bench fails when the first
+* sample comes less than eight cycles after pd falls. A run that stops short
+* or ends outside the band prints no power-up figure.
 setplot const
 let given_ns = 1050
 let half = 0.5 * vddval
