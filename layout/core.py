@@ -658,11 +658,11 @@ def pad_cell(drawing, name):
 # Series inductors
 # ----------------------------------------------------------------------------
 # One turn of the kit's inductor2 stands above the line with its leads down.
-# The cell is as wide as the PCell's IND marker, which is the kit's keep-out,
-# so that no neighbour's metal enters it. The PCell sits 1 um up, so that the
-# line meets its leads just below the marker: the kit's LVS measures the
-# winding from all metal inside the marker. The vss rail passes far below,
-# and the core bridges the vdd rail, which no device in the cell would hold.
+# The cell is only as wide as its leads, and the PCell's IND marker overhangs
+# both ports. The PCell sits 1 um up, so that the line meets its leads just
+# below the marker: the kit's LVS measures the winding from all metal inside
+# the marker. The vss rail passes far below, and the core bridges the vdd
+# rail, which no device in the cell would hold.
 
 INDUCTORS = {
     # width, space, inner diameter (um)
@@ -677,11 +677,11 @@ def inductor_cell(drawing, name):
     params = {"w": f"{width}u", "s": f"{space}u", "d": f"{diameter}u", "nr_r": 1}
     variant = drawing.layout.create_cell("inductor2", "SG13_dev", params)
     marker = variant.dbbox_per_layer(drawing.layout.layer(*IND_LAYER))
-    size = snap(marker.width())
+    size = snap(space + 2 * width)
     centre = size / 2
     drawing.put(cell, variant, centre - marker.center().x, LINE_HALF)
 
-    # line up to the leads
+    # line into the leads
     lead = space / 2 + width / 2
     drawing.rect(cell, "TopMetal2", 0.0, -LINE_HALF, centre - lead, LINE_HALF)
     drawing.rect(cell, "TopMetal2", centre + lead, -LINE_HALF, size, LINE_HALF)
@@ -696,11 +696,102 @@ def inductor_cell(drawing, name):
 
 
 # ----------------------------------------------------------------------------
+# Marker keep-out
+# ----------------------------------------------------------------------------
+# No shape of another cell may lie inside an inductor's marker, on any layer,
+# and markers must not overlap. The sized marker is cut at its own lower edge,
+# because the line runs along that edge into the leads.
+
+MARKER_MARGIN = 1.0
+SCAN_STEP     = 0.5
+
+
+def keep_out(layout, cell):
+    """Sized IND marker of an inductor cell, cut at its lower edge, in dbu."""
+    marker = db.Region(cell.begin_shapes_rec(layout.layer(*IND_LAYER))).merged()
+    if marker.is_empty():
+        return None
+    margin = round(MARKER_MARGIN / layout.dbu)
+    bottom = marker.bbox().bottom
+    above = db.Box(marker.bbox().left - 2 * margin, bottom, marker.bbox().right + 2 * margin,
+                   marker.bbox().top + 2 * margin)
+    return marker.sized(margin) & db.Region(above)
+
+
+def shapes(layout, cell, trans=None, above=None):
+    """Every shape of a cell on every layer, optionally only above a height in dbu."""
+    region = db.Region()
+    for index in layout.layer_indexes():
+        region += db.Region(cell.begin_shapes_rec(index))
+    if trans is not None:
+        region.transform(trans)
+    if above is not None:
+        box = region.bbox()
+        region &= db.Region(db.Box(box.left, above, box.right, max(box.top, above + 1)))
+    return region.merged()
+
+
+def marker_intrusions(layout, top):
+    """[(inductor instance, intruder)] for every shape of the top cell or of
+    another instance that enters an inductor's sized marker."""
+    instances = list(top.each_inst())
+    found = []
+    for index, instance in enumerate(instances):
+        zone = keep_out(layout, instance.cell)
+        if zone is None:
+            continue
+        zone.transform(instance.cplx_trans)
+        own = db.Region()
+        for layer in layout.layer_indexes():
+            own += db.Region(top.shapes(layer))
+        others = [(f"{top.name}", own)]
+        others += [(f"{other.cell.name} at {other.dcplx_trans.disp.x:.3f}",
+                    shapes(layout, other.cell, other.cplx_trans))
+                   for number, other in enumerate(instances) if number != index
+                   and other.bbox().overlaps(zone.bbox())]
+        label = f"{instance.cell.name} at {instance.dcplx_trans.disp.x:.3f}"
+        found += [(label, name) for name, region in others if not (region & zone).is_empty()]
+    return found
+
+
+def nearest(layout, placed, cell, start):
+    """Lowest x in dbu from start on at which a cell clears every placed
+    marker and, for an inductor, holds no placed shape inside its own."""
+    line_top = round(LINE_HALF / layout.dbu)
+    body = shapes(layout, cell, above=line_top)
+    zone = keep_out(layout, cell)
+
+    def clear(x):
+        for other in placed:
+            if other["zone"] is not None and not (body.moved(x, 0) & other["zone"]).is_empty():
+                return False
+            if zone is not None and not (other["body"] & zone.moved(x, 0)).is_empty():
+                return False
+        return True
+
+    # Coarse steps find the first clear place, and halving brings it to the grid.
+    step, grid = round(SCAN_STEP / layout.dbu), round(GRID / layout.dbu)
+    x = start
+    while not clear(x):
+        x += step
+    low = x - step
+    while x > start and x - low > grid:
+        middle = low + (x - low) // grid // 2 * grid
+        if clear(middle):
+            x = middle
+        else:
+            low = middle
+    return x, {"body": body.moved(x, 0), "zone": None if zone is None else zone.moved(x, 0)}
+
+
+# ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-# The pads abut in line from RFIN to RFOUT. p16a and p16b are the same drawn
-# 8 dB pad, placed apart with p4 and p8 between them. A series inductor
-# follows p0.5, p2, p4 and p8.
+# The cells stand in line from RFIN to RFOUT. p16a and p16b are the same
+# drawn 8 dB pad, placed apart with p4 and p8 between them. A series inductor
+# follows p0.5, p2, p4 and p8. Each cell is placed as close to the cells
+# before it as the inductors' markers allow, and the core bridges every gap
+# with the line and both rails.
 
 ORDER = [
     ("pad0p25", "en0p25", None),
@@ -719,22 +810,42 @@ ORDER = [
 
 
 def core_cell(drawing, pads):
+    layout = drawing.layout
     cell = drawing.cell("core")
-    x = 0.0
+    placed = []
+    end = 0
     for name, enable, trim in ORDER:
         pad, width, inputs = pads[name]
+        start, footprint = nearest(layout, placed, pad, end)
+        placed.append(footprint)
+        x = start * layout.dbu
+        if start > end:
+            bridge(drawing, cell, end * layout.dbu, x)
         drawing.put(cell, pad, x, 0.0)
         if name in INDUCTORS:
             drawing.rect(cell, "Metal1", x, VDD_Y - 0.3, x + width, VDD_Y + 0.3)
         for net, px in inputs.items():
             label = enable if net == "en" else f"{trim}_{net[1:]}"
             drawing.port(cell, "Metal2", label, x + px - 0.15, INPUT_Y - 0.6, x + px + 0.15, INPUT_Y)
-        x += width
+        end = start + round(width / layout.dbu)
+    x = end * layout.dbu
     drawing.port(cell, "TopMetal2", "rfin", 0.0, -LINE_HALF, 1.0, LINE_HALF)
     drawing.port(cell, "TopMetal2", "rfout", x - 1.0, -LINE_HALF, x, LINE_HALF)
     drawing.port(cell, "Metal1", "vss", 0.0, VSS_Y - 0.3, 1.0, VSS_Y + 0.3)
     drawing.port(cell, "Metal1", "vdd", 0.0, VDD_Y - 0.3, 1.0, VDD_Y + 0.3)
+
+    intrusions = marker_intrusions(layout, cell)
+    if intrusions:
+        raise ValueError("shapes inside an inductor's marker: "
+                         + "; ".join(f"{intruder} in {inductor}" for inductor, intruder in intrusions))
     return cell
+
+
+def bridge(drawing, cell, x1, x2):
+    """Line and both rails across a gap between two cells."""
+    drawing.rect(cell, "TopMetal2", x1, -LINE_HALF, x2, LINE_HALF)
+    drawing.rect(cell, "Metal1", x1, VSS_Y - 0.3, x2, VSS_Y + 0.3)
+    drawing.rect(cell, "Metal1", x1, VDD_Y - 0.3, x2, VDD_Y + 0.3)
 
 
 # ----------------------------------------------------------------------------

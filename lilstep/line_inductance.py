@@ -25,6 +25,7 @@ OUT         = ROOT / "build" / "line_inductance"
 
 MU0         = 4e-7 * math.pi
 LINE_LAYER  = (134, 0)      # TopMetal2
+LINE_PIN    = (134, 2)
 LINE_BAND   = 0.1           # half height of the band along y = 0 that finds the line
 LINE_WIDTH  = 2e-6
 FIGURES     = ["il_ref_6g_db", "s11_worst_db", "s22_worst_db", "err_4_db", "err_8_db", "err_16_db",
@@ -102,8 +103,8 @@ def edges(own):
 # ----------------------------------------------------------------------------
 
 def line_pieces(gds=CORE_GDS):
-    """[(cell, [(start, end) in um])] of the TopMetal2 line along y = 0 in each of the core's
-    cells, from rfin to rfout."""
+    """[(cell, [(start, end) in um])] of the TopMetal2 line along y = 0 from rfin to rfout. Each
+    cell's share runs between its port pins, and a gap that the core bridges is split halfway."""
     import klayout.db as db
 
     if not Path(gds).is_file():
@@ -114,18 +115,30 @@ def line_pieces(gds=CORE_GDS):
     if top is None:
         raise BenchError(f"{gds} holds no cell core")
     layer = layout.find_layer(*LINE_LAYER)
-    if layer is None:
-        raise BenchError(f"{gds} has no TopMetal2")
+    pin = layout.find_layer(*LINE_PIN)
+    if layer is None or pin is None:
+        raise BenchError(f"{gds} has no TopMetal2 or no TopMetal2 pins")
+    band = round(LINE_BAND / layout.dbu)
+    whole = top.bbox()
+    line = db.Region(top.begin_shapes_rec(layer)) & db.Region(db.Box(whole.left, -band, whole.right, band))
+    if line.is_empty():
+        raise BenchError(f"{gds}: the core has no line along y = 0")
+
     cells = []
     for instance in top.each_inst():
-        box = instance.bbox()
-        region = db.Region(instance.cell.begin_shapes_rec(layer)).transformed(instance.cplx_trans)
-        band = db.Region(db.Box(box.left - 1, round(-LINE_BAND / layout.dbu), box.right + 1,
-                                round(LINE_BAND / layout.dbu)))
-        spans = sorted((polygon.bbox().left * layout.dbu, polygon.bbox().right * layout.dbu)
-                       for polygon in (region & band).merged().each())
-        cells.append((box.left, instance.cell.name, spans))
-    return [(name, spans) for _, name, spans in sorted(cells)]
+        ports = db.Region(instance.cell.begin_shapes_rec(pin)).transformed(instance.cplx_trans)
+        if ports.is_empty():
+            raise BenchError(f"{gds}: {instance.cell.name} has no TopMetal2 pins")
+        cells.append((ports.bbox().left, ports.bbox().right, instance.cell.name))
+    cells.sort()
+    cuts = [line.bbox().left] + [(right + following[0]) // 2 for (_, right, _), following in zip(cells, cells[1:])]
+    cuts.append(line.bbox().right)
+    found = []
+    for (_, _, name), low, high in zip(cells, cuts, cuts[1:]):
+        share = (line & db.Region(db.Box(low, -band, high, band))).merged()
+        found.append((name, sorted((polygon.bbox().left * layout.dbu, polygon.bbox().right * layout.dbu)
+                                   for polygon in share.each())))
+    return found
 
 
 def core_order(path=CORE_FILE):
