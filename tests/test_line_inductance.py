@@ -155,3 +155,40 @@ def test_core_broken_chain_fails(tmp_path):
     path.write_text(CORE.replace("X2     n1", "X2     n9"))
     with pytest.raises(BenchError, match="nothing continues the core from n1"):
         line.core_order(path)
+
+
+# ----------------------------------------------------------------------------
+# Drawn line
+# ----------------------------------------------------------------------------
+
+def two_cell_core(path, gap):
+    """A core of two 10 um cells with a split line each, the second placed gap um after the first
+    and the gap bridged in the core."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    metal, pin = layout.layer(*line.LINE_LAYER), layout.layer(*line.LINE_PIN)
+    cell = layout.create_cell("stage")
+    for x1, x2 in ((0.0, 4.0), (6.0, 10.0)):
+        cell.shapes(metal).insert(db.DBox(x1, -1.0, x2, 1.0))
+    for x1, x2 in ((0.0, 1.0), (9.0, 10.0)):
+        cell.shapes(pin).insert(db.DBox(x1, -1.0, x2, 1.0))
+    top = layout.create_cell("core")
+    for x in (0.0, 10.0 + gap):
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0.0)))
+    if gap:
+        top.shapes(metal).insert(db.DBox(10.0, -1.0, 10.0 + gap, 1.0))
+    layout.write(str(path))
+    return path
+
+
+def test_line_pieces_of_abutting_cells(tmp_path):
+    pieces = line.line_pieces(two_cell_core(tmp_path / "core.gds", 0.0))
+    assert pieces == [("stage", [(0.0, 4.0), (6.0, 10.0)]), ("stage", [(10.0, 14.0), (16.0, 20.0)])]
+
+
+def test_line_pieces_split_a_bridged_gap(tmp_path):
+    pieces = line.line_pieces(two_cell_core(tmp_path / "core.gds", 8.0))
+    assert pieces == [("stage", [(0.0, 4.0), (6.0, 14.0)]), ("stage", [(14.0, 22.0), (24.0, 28.0)])]
+    assert sum(end - start for _, spans in pieces for start, end in spans) == pytest.approx(24.0)
