@@ -201,10 +201,10 @@ Attempt  Change                                                                 
 5        An empty track between each switch gate track and the trim tracks       228 fF   -9.51    -7.30   1.10
 =======  ======================================================================  =======  =======  ======  ======
 
-A dash marks a capacitance that was not read. Attempts 4 and 5 are kept. Return loss still misses at every corner, and with it the 4 dB error and, at ff_hot, the
-larger states' errors (signoff/pending holds each with its figure). Meeting return loss needs roughly 60 % less
-capacitance on the pads' nets, which the present series elements and arm topology do not leave. The next steps are
-trim branches re-sized for a narrower shunt switch, and a small-pad series element with shorter heads.
+A dash marks a capacitance that was not read. Attempts 4 and 5 are kept. Return loss still missed at every corner,
+and with it the 4 dB error and, at ff_hot, the larger states' errors. Meeting return loss by capacitance alone needed
+roughly 60 % less of it on the pads' nets, which the series elements and arm topology do not leave. Series inductors
+between pad groups (section 17) and lighter trimmed pads (section 18) met the rows.
 
 14. Comparator offset
 ---------------------
