@@ -220,7 +220,7 @@ tail does not kick the bias node. The gain is 18.7 to 20.7 over the corners and 
 +1.31 mV (``signoff sim signoff/lilstep.toml trim_mc --corner tt``, 40 samples). The preamp input now holds 463 fF
 against 242 fF, which moved the tap error at ff_hot from -0.004 to -0.011 dB (limit 0.015 dB) and the decision
 threshold there from -0.031 to -0.072 mV (limit 0.1 mV). The preamp reaches 0.1 mV 494 ns after power-up at ss_cold,
-inside the 650 ns before the first strobe.
+later than the first sample (section 22).
 
 15. Model agreement against its own pads
 ----------------------------------------
@@ -247,3 +247,95 @@ noise figure. The comparator noise of the model is therefore the preamplifier's 
 its load, referred to the preamp input over its gain. The latch's own noise is left out; referred to the same input
 it is divided by the preamp's gain of 19 to 21. Every trimmed pad's decision is taken at the tap8 level in the
 model, which overstates p4's share, because p4 is decided at the higher tap4.
+
+17. Series inductors
+--------------------
+
+Four one-turn inductors of the kit's inductor2 PCell sit after p0.5, p2, p4 and p8, so that the pads' capacitance and
+the 0.4 nH bond wires form a low-pass ladder. The kit's ngspice models hold no inductor, so ``models/inductor2.spice``
+gives the PCell's parameters an inductance by the current-sheet expression for an octagon ("Simple Accurate
+Expressions for Planar Spiral Inductances", section II) and a series resistance from the TopMetal2 sheet resistance
+and thickness of the kit's typical interconnect stack, with the skin-effect thickness at 6 GHz ("Physical Modeling of
+Spiral Inductors on Silicon", section II). The modified Wheeler expression gives about 1.6 times more for one turn,
+and the current-sheet value at the PCell's default size (35.2 pH) is closer to the PCell's own estimate (33.3 pH).
+Capacitance comes from extraction. Magic reads the IND marker as a comment and the winding as one wire, so
+``layout/extract.py`` cuts a 3 um slot across each winding opposite its leads in a copy of the layout, and the two
+halves carry their capacitance to the two leads. Magic found no coupling across slots of 3 to 40 um.
+
+A Q of 10 at 6 GHz needs a winding 16 um wide for 0.25 nH and 18 um for 0.2 nH, and either then holds about 36 fF
+with its leads and line, above the plan's 15 to 30 fF. The two sizes were compared on the extracted core with today's
+pads (rf bench):
+
+=========  ======  =======  =======  ======  ======  ======  =========
+Inductor   Corner  S11      S22      IL      err_4   err_16  err_31.75
+=========  ======  =======  =======  ======  ======  ======  =========
+none       tt      -9.54    -7.31    4.980   0.725   1.097   1.918
+0.2 nH     tt      -12.42   -9.25    4.715   0.586   0.979   1.579
+0.25 nH    tt      -12.29   -10.12   4.568   0.528   0.904   1.414
+none       ss_hot  -9.76    -7.70    5.756   0.743   0.923   2.008
+0.2 nH     ss_hot  -11.05   -9.70    5.489   0.613   0.840   1.728
+0.25 nH    ss_hot  -10.95   -10.54   5.338   0.556   0.767   1.565
+=========  ======  =======  =======  ======  ======  ======  =========
+
+The 0.25 nH loop (w 16 um, d 112 um) is kept, because the output end holds more capacitance than the input end. The
+inductor bench gives 0.252 nH, 0.93 ohm, Q 10.2 and a self-resonance of 75 GHz at tt.
+
+Two LVS failures were met on the inductor cell. The kit's deck drops a net that touches no device, so the cell lost
+its vdd port, and the core draws the vdd rail across it. The deck measures the winding from all metal inside the
+marker, so 1 um of line inside it read as a width of 1 um. The PCell now sits 1 um above the line, and the schematic
+has the substrate terminal that the deck gives the device. signoff's LVS then matches the cell.
+
+The first core placed each inductor cell as wide as its marker (204 um), which left 808 um of the core's 1184 um of
+line between the pads and the leads. The cell is now as wide as its leads, and the core places every neighbour as
+close as the markers allow. No shape of another cell may lie inside a marker grown by 1 um (a build check stops on
+one), and neighbouring markers may not overlap, which sets at least 205 um between inductor centres. The line fell to
+814 um, and S22 at tt moved from -10.79 to -11.13 dB.
+
+18. Wiring of the trimmed pads
+------------------------------
+
+The plan halves each wiring class of the trimmed pads. ``make extracted`` prints the classes for every cell. Five
+attempts were made on pad4 and pad8 before the inductors were placed. Figures are fF to vss in pad4 and pad8, and the
+rf bench at tt on the extracted core without inductors.
+
+=======  ===========================================================  ============  ============  ===========  =======  ======  ======
+Attempt  Change                                                       Line          Arm inner     Trim gates   S11      S22     err_4
+=======  ===========================================================  ============  ============  ===========  =======  ======  ======
+0        First drawing                                                24.3 / 22.6   19.6 / 23.5   19.0 / 17.4  -9.54    -7.31   0.725
+1        Arms on the gate tracks, rails on Metal3 to the switch       21.6 / 20.6   19.4 / 23.4   11.4 / 11.6  -9.69    -7.60   0.677
+         buses, compact switch, gate tracks cut to their taps
+2        Arm rail 0.3 um wide and 0.41 um nearer its heads            20.9 / 19.8   19.4 / 23.4   11.4 / 11.6  -9.70    -7.63   0.673
+3        Series switch strips contacted on their own bus's half of    21.1 / 19.9   19.4 / 23.4   11.4 / 11.6  -9.70    -7.63   0.681
+         each finger (a to b coupling 25.9 to 8.3 fF in pad4)
+4        Unit row lowered to just above the trim switches, pitch      20.9 / 19.4   15.8 / 19.7   11.3 / 11.4  -9.76    -7.76   0.655
+         1.35 um
+5        Main resistor lowered over the shunt switch                  20.7 / 19.1   16.2 / 20.1   -            -        -       -
+=======  ===========================================================  ============  ============  ===========  =======  ======  ======
+
+The gate tracks reached half. The arm inner nodes fell by 16 to 19 %, and what remains is mostly ma, an 18 um Metal1
+bus set by the width of the switch row. The line to vss fell by 14 %, because Magic's fringe capacitance (27 to 40
+aF per um of edge on every metal) follows wire length more than layer or width. Attempt 3 showed that the coupling
+across the pad does not set its fall with frequency (err_4 rose), and its half-contacted strips would add about
+0.5 ohm of diffusion resistance that the extraction cannot show, so it was taken out again. Attempt 5 raised ma,
+whose resistor head then faced the shunt switch's vss bus, and was not kept. Attempts 1, 2 and 4 are kept.
+
+22. Comparator wire loads and power-up
+--------------------------------------
+
+The mux, preamp and latch schematics now carry estimated wiring, as refdiv does: narrow Metal1 and Metal2 at 0.1 fF
+per um and 1 um straps at 0.15 fF per um, over lengths from a compact placement of each cell (33 fF in the mux, 75 fF
+in the preamp, 11 fF in the latch, equal on matched nets). No row moved by more than its noise: preamp gain 19.45 at
+tt before and after, tap error at ff_hot -0.0113 dB, decision threshold 0.031 mV at tt, and trim_mc's comparator
+offset -1.37 to +1.27 mV (three sigma of 40 samples at tt).
+
+With these loads the preamp settles to 0.1 mV 497 ns after power-up at ss_cold, while the sequencer's four power-up
+cycles put the first sample 400 ns after pd falls, so the first decision sampled while the bias still moved. The
+power-up phase is now eight cycles, which puts the first sample at 800 ns and the first strobe at 1050 ns. The
+calibration takes 131 cycles of the 200 allowed. The preamp bench measures the power-up at 60 and 150 mV common mode,
+and the row preamp_powerup_margin holds at least 250 ns between settling and the first strobe at every corner, so
+that the preamp has settled before the first sample. The worst margin is 553 ns at ss_cold (settling 497 ns), against
+153 ns with four cycles.
+
+Two bench faults were met. The power-up section set its band while the power-down transient was the current plot,
+so its measures found nothing. It now starts with ``setplot const``. And ``alter`` of a PWL source's dc value left
+the transient's steps in place, so both power-up runs saw the 60 mV common mode. The deck now rewrites the PWL itself.
