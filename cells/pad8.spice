@@ -54,6 +54,7 @@ XRNW   dnw  vdd  vss rppd w=0.5u l=100u b=0                  ; 52 k, deep n-well
 * ---- Shunt arm at a ----------------------------------------------------------
 * Trim branches are drawn from one 1.35 kohm rppd unit (0.5 x 2.33 um).
 XRA    a    ma   vss rppd w=2u   l=0.58u b=0   ; 110 ohm, code 0 end, centres the corners' codes
+XCA    a    ma   cap_cmim w=8.8u l=8.8u                    ; 118 fF, arm admittance rises with frequency to track the bypass phase, bottom plate on ma
 XRA0A  a    na0a vss rppd w=0.5u l=2.33u b=0   ; LSB branch, four units in series, 5.4 k, 0.05 dB
 XRA0B  na0a na0b vss rppd w=0.5u l=2.33u b=0
 XRA0C  na0b na0c vss rppd w=0.5u l=2.33u b=0
@@ -78,6 +79,7 @@ XMPA   ma   gp   vss vss sg13_lv_nmos w=36u   l=0.13u ng=9   ; 20 ohm, 15 % of t
 
 * ---- Shunt arm at b ----------------------------------------------------------
 XRB    b    mb   vss rppd w=2u   l=0.58u b=0
+XCB    b    mb   cap_cmim w=8.8u l=8.8u
 XRB0A  b    nb0a vss rppd w=0.5u l=2.33u b=0
 XRB0B  nb0a nb0b vss rppd w=0.5u l=2.33u b=0
 XRB0C  nb0b nb0c vss rppd w=0.5u l=2.33u b=0

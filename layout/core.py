@@ -341,6 +341,9 @@ BRANCHES = [("s", 4), ("s", 2), ("s", 1), ("p", 2), ("p", 4)]
 # left edge of each trim switch and of the shunt switch in the arm
 TRIM_X   = [5.5, 8.2, 9.8, 12.25, 15.4]
 TRIM_W   = [(0.5, 1), (1.0, 1), (2.0, 2), (4.0, 4), (8.0, 8)]
+# Metal5 beyond the MIM and TopMetal1 inside it, as the kit's cmim draws them
+CAP_ENCLOSURE  = 0.6
+CAP_INSET      = 0.27
 
 
 def track_y(index):
@@ -362,8 +365,10 @@ def arm_rail(main, trims=False):
     return RES_Y + max(UNIT_L, main[1]) + 1.3
 
 
-def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
-    """An arm whose gate tracks and vss tie lie drop below their usual place."""
+def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
+    """An arm whose gate tracks and vss tie lie drop below their usual place.
+    capacitor (side, height of its lower edge) draws a cmim across the main
+    resistor."""
     cell = drawing.cell(name)
     top_heads, bottom_heads = {}, {}
 
@@ -475,8 +480,21 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0):
         via_chain(drawing, cell, gx, gy, "Metal1", "Metal2")
         drawing.wire(cell, "Metal2", 0.3, [(gx, gy), (gx, ty)])
         via_chain(drawing, cell, gx, ty, "Metal2", "Metal3")
-    return cell, {"rail": rail, "rail_end": right_edge, "width": vss_x + 0.6, "tie": tie_y - 0.3,
-                  "gates": [(net, gx) for net, (gx, _) in gates]}
+    info = {"rail": rail, "rail_end": right_edge, "width": vss_x + 0.6, "tie": tie_y - 0.3,
+            "gates": [(net, gx) for net, (gx, _) in gates]}
+
+    # low-pass capacitor above the arm
+    # The bottom plate drops to the main resistor's ma head, so that its
+    # substrate capacitance sits behind the resistor rather than on the line.
+    # The top plate is left for the pad to join to the line.
+    if capacitor:
+        side, bottom = capacitor
+        left = info["width"] - CAP_ENCLOSURE - side
+        drawing.place(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, left, bottom)
+        via_chain(drawing, cell, main_low[0], main_low[1], "Metal2", "Metal5")
+        drawing.wire(cell, "Metal5", 0.4, [main_low, (main_low[0], bottom)])
+        info["plate_end"] = left + side - CAP_INSET
+    return cell, info
 
 
 # ----------------------------------------------------------------------------
@@ -499,13 +517,13 @@ SERIES_STRAP = 4.28     # outer edge of a series strap from the centre
 SERIES_BLOCK = 9.0      # top of the TopVia2 block above the line
 
 PADS = {
-    # series (w, l), switch (w, ng), isolbox l, arm (w, l), shunt (w, ng), trimmed
-    "pad0p25": ((80.0, 0.55), (20.0, 4),   8.0,  (0.5, 2.67), (2.0, 1),   False),
-    "pad0p5":  ((50.0, 0.67), (30.0, 6),   9.2,  (0.5, 1.38), (4.0, 1),   False),
-    "pad1":    ((30.0, 0.68), (54.0, 12),  13.4, (1.0, 1.74), (8.0, 2),   False),
-    "pad2":    ((16.0, 0.59), (100.0, 20), 19.0, (1.0, 0.92), (13.0, 4),  False),
-    "pad4":    ((8.0, 0.52),  (180.0, 36), 30.0, (2.0, 1.57), (20.0, 5),  True),
-    "pad8":    ((6.0, 1.0),   (150.0, 30), 26.0, (2.0, 0.58), (36.0, 9),  True),
+    # series (w, l), switch (w, ng), isolbox l, arm (w, l), shunt (w, ng), trimmed, cmim side
+    "pad0p25": ((80.0, 0.55), (20.0, 4),   8.0,  (0.5, 2.67), (2.0, 1),   False, None),
+    "pad0p5":  ((50.0, 0.67), (30.0, 6),   9.2,  (0.5, 1.38), (4.0, 1),   False, None),
+    "pad1":    ((30.0, 0.68), (54.0, 12),  13.4, (1.0, 1.74), (8.0, 2),   False, None),
+    "pad2":    ((16.0, 0.59), (100.0, 20), 19.0, (1.0, 0.92), (13.0, 4),  False, None),
+    "pad4":    ((8.0, 0.52),  (180.0, 36), 30.0, (2.0, 1.57), (20.0, 5),  True,  8.8),
+    "pad8":    ((6.0, 1.0),   (150.0, 30), 26.0, (2.0, 0.58), (36.0, 9),  True,  8.8),
 }
 
 
@@ -535,7 +553,7 @@ def series_resistor(drawing, cell, centre, width, length, bottom):
 
 
 def pad_cell(drawing, name):
-    series, switch, iso_length, main, shunt, trims = PADS[name]
+    series, switch, iso_length, main, shunt, trims, side = PADS[name]
     cell = drawing.cell(name)
     sw = switch_cell(drawing, "sw" + name[3:], switch[0], switch[1], iso_length, compact=trims)
     yd, span = switch_rows(switch[1], iso_length, trims)
@@ -549,7 +567,14 @@ def pad_cell(drawing, name):
     base = min(hole_y + 0.4, arm_y)
     if trims:
         arm_y = base
-    arm, arm_info = arm_cell(drawing, "arm" + name[3:], main, shunt, trims, arm_y - base)
+
+    # A trimmed arm's capacitor is centred on the upper via stack of the
+    # switch's bus, so that its top plate meets the stack's TopMetal1 straight.
+    capacitor = None
+    if side:
+        stack = hole_y + yd + span - RISE_LENGTH / 2
+        capacitor = (side, snap(stack - arm_y - side / 2))
+    arm, arm_info = arm_cell(drawing, "arm" + name[3:], main, shunt, trims, arm_y - base, capacitor)
     arm_width = arm_info["width"]
 
     # switch column, the hole's origin at (hole_x, hole_y)
@@ -567,6 +592,10 @@ def pad_cell(drawing, name):
     plate_y = hole_y + yd + (span - 2.0 if trims else 0.0)
     for plate in (a_plate, b_plate):
         drawing.rect(cell, "TopMetal2", plate - 1.0, plate_y, plate + 1.0, LINE_HALF)
+    if side:
+        end = MARGIN + arm_info["plate_end"] - 1.0
+        drawing.rect(cell, "TopMetal1", end, stack - 1.0, a_plate, stack + 1.0)
+        drawing.rect(cell, "TopMetal1", b_plate, stack - 1.0, width - end, stack + 1.0)
     drawing.rect(cell, "TopMetal2", 0.0, -LINE_HALF, a_plate + 1.0, LINE_HALF)
     drawing.rect(cell, "TopMetal2", b_plate - 1.0, -LINE_HALF, width, LINE_HALF)
     drawing.port(cell, "TopMetal2", "a", 0.0, -LINE_HALF, 1.0, LINE_HALF)

@@ -185,6 +185,49 @@ def test_schematic_estimates_are_left_out():
 
 
 # ----------------------------------------------------------------------------
+# MIM capacitor across the resistor
+# ----------------------------------------------------------------------------
+
+MIM = "X5 mid out cap_cmim l=8.8u w=8.8u"
+
+
+def mim_cell():
+    text = case("extract_cell.spice").replace(".ends cell", "XC1 mid out cap_cmim w=8.8u l=8.8u\n.ends cell")
+    return extract.flatten(extract.read_subcircuits(text), "cell")
+
+
+def mim_magic(device=MIM):
+    return case("extract_magic.spice").replace("X2 out a_12_34# vss rppd", f"{device.replace('mid', 'a_12_34#')}\nX2 out a_12_34# vss rppd")
+
+
+def test_mim_matches_and_keeps_its_wiring_apart():
+    text = extract.build("cell", mim_cell(), mim_magic(), case("extract_magic_ext.txt"), "test")[0]
+    assert "XC1 mid out cap_cmim w=8.8u l=8.8u" in text.splitlines()
+    plain = extract.build("cell", schematic(), case("extract_magic.spice"), case("extract_magic_ext.txt"), "test")[0]
+    assert capacitors(text) == capacitors(plain)
+
+
+def test_mim_with_plates_swapped_fails():
+    with pytest.raises(extract.ExtractError, match="do not match.*xc1"):
+        extract.build("cell", mim_cell(), mim_magic("X5 out mid cap_cmim l=8.8u w=8.8u"), case("extract_magic_ext.txt"), "test")
+
+
+def test_mim_of_another_size_fails():
+    with pytest.raises(extract.ExtractError, match="do not match.*xc1"):
+        extract.build("cell", mim_cell(), mim_magic(MIM.replace("l=8.8u", "l=8.1u")), case("extract_magic_ext.txt"), "test")
+
+
+def test_mim_with_garbled_size_fails():
+    with pytest.raises(extract.ExtractError, match="'x8.8u' is not a number"):
+        extract.build("cell", mim_cell(), mim_magic(MIM.replace("w=8.8u", "w=x8.8u")), case("extract_magic_ext.txt"), "test")
+
+
+def test_mim_missing_from_layout_fails():
+    with pytest.raises(extract.ExtractError, match="not found in the layout: xc1"):
+        extract.build("cell", mim_cell(), case("extract_magic.spice"), case("extract_magic_ext.txt"), "test")
+
+
+# ----------------------------------------------------------------------------
 # Wiring by net class
 # ----------------------------------------------------------------------------
 
