@@ -53,7 +53,7 @@ XRNW   dnw  vdd  vss rppd w=0.5u l=100u b=0                  ; 52 k, deep n-well
 
 * ---- Shunt arm at a ----------------------------------------------------------
 * Trim branches are drawn from one 1.35 kohm rppd unit (0.5 x 2.33 um).
-XRA    a    ma   vss rppd w=2u   l=1.57u b=0   ; 239 ohm, code 0 end, centres the corners' codes
+XRA    a    ma   vss rppd w=2u   l=1.78u b=0   ; 266 ohm, code 0 end, centres the corners' codes
 XCA    a    ma   cap_cmim w=8.8u l=8.8u                    ; 118 fF, arm admittance rises with frequency to track the bypass phase, bottom plate on ma
 XRA0A  a    na0a vss rppd w=0.5u l=2.33u b=0   ; LSB branch, four units in series, 5.4 k, 0.05 dB
 XRA0B  na0a na0b vss rppd w=0.5u l=2.33u b=0
@@ -78,7 +78,7 @@ XMA4   ka4  g4   ma  vss sg13_lv_nmos w=8u   l=0.13u ng=8
 XMPA   ma   gp   vss vss sg13_lv_nmos w=20u   l=0.13u ng=5   ; 35 ohm, 12 % of the arm, kept narrow because its off capacitance loads the line in bypass
 
 * ---- Shunt arm at b ----------------------------------------------------------
-XRB    b    mb   vss rppd w=2u   l=1.57u b=0
+XRB    b    mb   vss rppd w=2u   l=1.78u b=0
 XCB    b    mb   cap_cmim w=8.8u l=8.8u
 XRB0A  b    nb0a vss rppd w=0.5u l=2.33u b=0
 XRB0B  nb0a nb0b vss rppd w=0.5u l=2.33u b=0

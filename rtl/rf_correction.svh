@@ -7,7 +7,7 @@
 // 0.5 to 6 GHz. The sequencer subtracts these values from the calibrated
 // codes, so a negative value raises the code and the attenuation.
 
-localparam int RF_CORRECTION_P16A = -1;
-localparam int RF_CORRECTION_P16B = -2;
-localparam int RF_CORRECTION_P8   = -3;
-localparam int RF_CORRECTION_P4   = -2;
+localparam int RF_CORRECTION_P16A = 2;
+localparam int RF_CORRECTION_P16B = 1;
+localparam int RF_CORRECTION_P8   = 1;
+localparam int RF_CORRECTION_P4   = 5;
