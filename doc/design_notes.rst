@@ -319,6 +319,75 @@ across the pad does not set its fall with frequency (err_4 rose), and its half-c
 0.5 ohm of diffusion resistance that the extraction cannot show, so it was taken out again. Attempt 5 raised ma,
 whose resistor head then faced the shunt switch's vss bus, and was not kept. Attempts 1, 2 and 4 are kept.
 
+19. Phase correction of the trimmed pads
+----------------------------------------
+
+An attenuating Pi pad has less phase delay and less attenuation at 6 GHz than its bypass path, which put the phase
+error of the states at 30 to 35 degrees and the 16 dB error at 8 GHz at 1.16 to 1.41 dB. A capacitor across the code-0
+resistor of every trimmed shunt arm makes the arm's admittance rise with frequency in the attenuating state, a
+low-pass correction. In the bypass state the arm's shunt switch is off, so return loss hardly moves. Ideal capacitors
+in a copy of the extracted core gave, at tt, 19.9 degrees with 40 fF, 8.7 with 80 fF, 3.3 with 100 fF and 4.3 with
+130 fF. Drawn as an 8.1 um cap_cmim (about 100 fF, bottom plate on ma and mb), the phase error missed 5 degrees at
+ff_hot (7.0) and ss_hot (7.9), because the kit's capacitor corners give 10 % less at ff_hot and ss_hot wants about
+130 fF. The drawn capacitor is 8.8 um square (118 fF). With the bottom plate on the line nodes instead, S22 at tt was
+0.06 dB worse, so it stays on ma and mb. The plates add about 2 fF to each inner node and 0.6 fF to the line, and S22
+at tt moved from -10.75 to -10.53 dB before the RF corrections were recentred (section 20). The phase error is now 3.5
+to 4.9 degrees and the 16 dB error at 8 GHz 0.08 to 0.82 dB over the four corners, so both stretch rows are met.
+
+20. RF code correction and trim centre
+--------------------------------------
+
+The sequencer subtracts a fixed correction from each calibrated code at RF. The table gives the worst error of each
+state over tt, ff_hot, ss_hot and ss_cold from the rf bench (in dB, each trimmed pad one code up and down included),
+for the corrections tried in turn. The last row also has the narrower inductor cells of section 17.
+
+================================  =====================  ======  ======  ======  =========  ===========
+Pads                              p16a/p16b/p8/p4        err_4   err_8   err_16  err_31.75  RF codes
+================================  =====================  ======  ======  ======  =========  ===========
+inductors, lighter arms           0 / 0 / 0 / 0          0.565   0.599   1.024   1.688      11 to 26
+inductors, lighter arms           -1 / -2 / -3 / -2      0.466   0.471   0.892   1.581      13 to 27
+same, code-0 resistors lowered    -1 / -2 / -3 / -2      0.472   0.479   0.906   1.602      10 to 25
+phase capacitors added            -1 / -2 / -3 / -2      0.549   0.483   0.913   1.611      10 to 25
+same, pad4's resistor restored    2 / 1 / 1 / 5          0.369   0.304   0.657   1.053      6 to 22
+================================  =====================  ======  ======  ======  =========  ===========
+
+Without the phase capacitors every state's error fell with frequency, by 0.56 dB for the 4 dB state at tt, and a
+negative correction (a higher code, more attenuation) centred each band across the corners. The code-0 resistors of
+pad4 and pad8 were then lowered (266 to 239 ohm and 114 to 110 ohm), which moved the calibration-level codes down by
+three and two codes, so that the codes of ss_hot stayed well inside 1 to 30. Lowering pad8's resistor further, to 108
+ohm, cut its trim range to 1.495 dB, below the 1.5 dB row, and was not kept. With the phase capacitors the bands are
+flat to within 0.1 to 0.3 dB, and they sat above zero at every corner but ff_hot, because the calibration level
+raises the bypass switches' on-resistance (the shift of section 4). The corrections are now positive, and pad4's
+resistor is back at 266 ohm so that its corrected code stays at 6 or more at ff_hot. The calibration-level codes run
+from 10 to 24 over the four corners and the corrected codes from 6 to 22. The DC rows are judged on the codes that
+the calibration returns, with the corrections off.
+
+21. Inductance of the line
+--------------------------
+
+Capacitance-only extraction leaves out the TopMetal2 line's own inductance. ``make line-inductance`` (outside CI)
+takes each straight piece of the drawn line from ``build/gds/core.gds``, gives it Grover's partial inductance of a
+bar ("Inductance Calculations", chapter 20) plus its mutual inductance to every other piece in line (chapter 2), lumps
+each cell's share at its two edges with the strip's resistance at 6 GHz, and reruns the rf bench on the pads' own
+extractions strung through it, once without the line as a baseline. The 814 um line holds 1.00 nH (1.56 nH in 1184 um
+before the inductor cells were narrowed, section 17). Run on the drawn core of section 20:
+
+======  ==============  =========  =======  =======  =====  =====  ======  =========  =====
+Corner  Netlist         IL         S11      S22      err_4  err_8  err_16  err_31.75  Phase
+======  ==============  =========  =======  =======  =====  =====  ======  =========  =====
+tt      pads            4.188      -12.29   -11.03   0.209  0.158  0.255   0.324      4.92
+tt      pads and line   4.435      -10.34   -10.41   0.317  0.229  0.317   0.496      6.01
+ss_hot  pads            4.900      -10.94   -11.00   0.223  0.249  0.554   0.484      3.54
+ss_hot  pads and line   5.086      -9.41    -9.48    0.400  0.303  0.628   0.612      3.75
+ff_hot  pads            4.142      -12.41   -11.20   0.319  0.217  0.551   1.026      3.73
+ff_hot  pads and line   4.406      -10.42   -10.50   0.303  0.148  0.325   0.631      4.28
+======  ==============  =========  =======  =======  =====  =====  ======  =========  =====
+
+With the line's inductance the ladder holds about 1 nH more than its four 0.25 nH inductors, and return loss at
+ss_hot misses -10 dB by about 0.5 dB. The estimate is coarse (no return path is modelled, and every piece carries the
+line's full current), but it says that the drawn core would likely meet return loss with smaller inductors, which the
+capacitance-only sign-off cannot show. The sign-off figures stay capacitance-only, as the specification requires.
+
 22. Comparator wire loads and power-up
 --------------------------------------
 

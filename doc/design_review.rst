@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, then reread with two more cases, and the first cut was reviewed
-from its netlists, a sign-off run at four corners and the calibration transient's waveforms at tt. Each finding is
+from its netlists, a sign-off run at four corners and the calibration transient's waveforms at tt. The drawn core
+was reviewed from a clean-clone CI run, its extracted pads' capacitance by net class and a ladder analysis of the
+extracted pads (rows 21 to 30), and the series inductors were then read by a reviewer with no part in them. Each finding is
 kept in the table below with its fix and the row or run that covers it. Rows are rows of ``signoff/lilstep.toml``
 or of its locked limits, and every row runs at tt, ss_cold, ss_hot and ff_hot unless the table says otherwise.
 Each was run in the CI run named in the README's results, with the core extracted whole from the drawn layout.
@@ -57,10 +59,10 @@ Each was run in the CI run named in the README's results, with the core extracte
    * - 8
      - 31.75 dB state at ss_cold from the plan's added budgets (2.78 dB against 1.99 dB)
      - serious
-     - Wrong for this design: the level's shift is positive and the states' error falls with frequency, so a
-       fixed code correction made every row worse (design notes, section 4). The sequencer keeps the correction,
-       set to 0
-     - error_31.75db (1.25 dB at ss_cold, the worst of four corners)
+     - The level's shift is positive and the states' error fell with frequency, so the first corrections made every
+       row worse (design notes, section 4). With the phase correction the bands are flat, and a fixed correction of
+       1 to 5 codes a pad centres them (section 20)
+     - error_31.75db
    * - 9
      - RF error rows taken at ideal trim codes leave out the real calibration's rounding and tap error
      - serious
@@ -90,8 +92,7 @@ Each was run in the CI run named in the README's results, with the core extracte
      - serious
      - Capacitance cut to 598 fF at tt in three recorded attempts (design notes, section 3). The drawn pads add
        228 fF of wiring, and five more attempts did not bring the extracted core back (section 13)
-     - return_loss_out, missed on the extracted core and listed in signoff/pending; phase compensation of the
-       large pads is not built yet
+     - return_loss_out, met on the extracted core after rows 21 and 22
    * - 14
      - p1db printed figures after a failed simulation
      - moderate
@@ -132,3 +133,73 @@ Each was run in the CI run named in the README's results, with the core extracte
      - moderate
      - Listed until built, and the README and the datasheet say that it is not built
      - signoff/pending: xband_variant
+   * - 21
+     - The drawn pads' wiring loses six binding rows: S22 -7.3 dB and S11 -9.5 dB at tt, the 4 dB state 0.73 dB off;
+       line nets, the arms' inner nodes and the gate tracks each cost S22 on their own
+     - serious
+     - Four 0.25 nH series inductors after p0.5, p2, p4 and p8, and the trimmed pads' wiring cut by class (gate tracks
+       by about half, inner nodes by 16 to 19 %, line by 14 %; design notes, sections 17 and 18). ``make extracted``
+       prints the wiring of every class for every cell
+     - return_loss_in, return_loss_out, error_4db to error_31.75db and insertion_loss on the core extracted whole
+   * - 22
+     - The RF corrections tried lowered the trimmed pads' attenuation and moved the error band further down
+     - serious
+     - Corrections centred on each state's band across the four corners, tried in turn and recorded (design notes,
+       section 20); the code-0 resistors recentre the codes so that corrected codes stay inside 1 to 30
+     - error_4db to error_31.75db; rf_code and trim_code rows
+   * - 23
+     - The inductors' own capacitance was in no budget (24 to 30 fF a loop with its leads)
+     - serious
+     - A Q of 10 needs a 16 um winding, which holds 26 fF in the narrowed cell; it is extracted from the drawn cell
+       and the 0.25 nH loop was chosen over 0.2 nH by the rf bench (design notes, section 17)
+     - inductor_q; the RF rows on the core extracted whole
+   * - 24
+     - Neither the project's extraction nor signoff's LVS could take a drawn inductor: Magic sees its winding as one
+       wire, and L or R elements are refused as ideal
+     - serious
+     - The inductor is the kit's inductor2 PCell in a cell of its own, with the project's lumped model loaded through
+       spice.include; the extraction cuts a slot across each winding in a copy of the layout, so that its two halves
+       keep their capacitance on the two leads
+     - signoff's LVS of ind0p25 in signoff/core.toml; tests/test_extract.py (one inductor, the core's four)
+   * - 25
+     - The sign-off rows would not see the extracted inductors
+     - serious
+     - ind0p25 is a leaf of signoff/lilstep.toml with its layout and extraction, the rf and model benches list it, and
+       the model cascades each fixed two-port of the core in its place
+     - model_agreement (0.024 dB at tt); tests/test_model.py (fixed two-ports, the core's order)
+   * - 26
+     - A 100 fF line budget cannot hold with rppd series elements in the small pads (p0.25 needs 74 um of width)
+     - moderate
+     - The small pads stay as drawn and the cut falls on the trimmed pads
+     - ``make extracted`` wiring by class (the small pads unchanged at 126, 99, 89 and 91 fF)
+   * - 27
+     - The line's own inductance is not extracted (0.44 nH over the first 397 um)
+     - moderate
+     - The sign-off stays capacitance-only; ``make line-inductance`` estimates the line's inductance by Grover's
+       formulas and reruns the rf bench. The inductor cells were narrowed, which cut the line from 1184 to 814 um
+       and its estimate from 1.56 to 1.00 nH. With it, return loss at ss_hot is -9.4 dB (design notes, section 21)
+     - ``make line-inductance``, outside CI, recorded in the README; tests/test_line_inductance.py and
+       tests/test_core_layout.py (no shape inside a marker, each neighbour placed closest)
+   * - 28
+     - The rf bench loaded the mux outputs with a cap_cmim stand-in for the preamplifier when the netlist lacked it
+     - moderate
+     - The stand-in is gone; the rf and model benches load the mux with the real preamplifier, powered down, and fail
+       when the netlist holds none
+     - tests/test_model.py (a netlist without the preamp fails); the rf and model benches at every corner
+   * - 29
+     - mux, preamp and latch carried no estimated wire loads
+     - moderate
+     - Wire loads with their lengths and per-um figures, as in refdiv (design notes, section 22)
+     - preamp_gain, tap_ratio, decision_threshold, comparator_offset, comparator_noise
+   * - 30
+     - The preamplifier settles 497 ns after power-up at ss_cold, after the first sample at 400 ns
+     - serious
+     - Eight power-up cycles, so the first sample comes at 800 ns and the first strobe at 1050 ns; 131 calibration
+       cycles
+     - preamp_powerup_margin (at least 250 ns before the first strobe, every corner); sequencer_bench;
+       calibration_cycles
+   * - 31
+     - The phase error of the states at 6 GHz was 30 to 35 degrees and the 16 dB error at 8 GHz 1.2 to 1.4 dB
+     - moderate
+     - A 118 fF cap_cmim across each trimmed arm's code-0 resistor, a low-pass correction (design notes, section 19)
+     - phase_error and error_16db_8ghz (stretch rows)
