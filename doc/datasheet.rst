@@ -8,8 +8,10 @@ lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to
 the amplitude of one element path in a phased-array transceiver. The RF path is a cascade of eight switched Pi pads,
 each with a series rppd resistor bypassed by a series sg13_lv NMOS switch and two shunt arms switched at their ground
 end. The 16 dB bit is split into two 8 dB pads, p16a and p16b, which are placed apart with p4 and p8 between them.
-Each RF port is specified with a 0.4 nH bond wire of Q 30, which the rf, p1db and core_rf testbenches
-include.
+Four 0.25 nH series inductors, after p0.5, p2, p4 and p8, make the line a low-pass ladder with the bond wires, so
+that the pads' capacitance is absorbed into the line. A capacitor across each trimmed shunt arm's fixed resistor keeps
+the attenuating pads' phase and attenuation flat with frequency. Each RF port is specified with a 0.4 nH bond wire of
+Q 30, which the rf, p1db and core_rf testbenches include.
 
 At start-up the sequencer trims p16a, p16b, p8 and p4 against a charge-sharing capacitive reference. The comparator
 is a transmission-gate mux, a resistively loaded PMOS-input preamplifier and a PMOS-input StrongARM latch. After
@@ -17,8 +19,8 @@ calibration the preamplifier is powered down and the user code drives the pads.
 
 .. code-block:: text
 
-    RFIN -bond- p0.25 - p0.5 - p1 - p2 - p16a - p4 - p8 - p16b -bond- RFOUT
-                                 (trimmed: p16a p4 p8 p16b)   |
+    RFIN -bond- p0.25 - p0.5 - L - p1 - p2 - L - p16a - p4 - L - p8 - L - p16b -bond- RFOUT
+                                      (trimmed: p16a p4 p8 p16b)               |
                                                             rfout
                           refdiv (cap_cmim) <-----------------+
                             | tap4  tap8                      |
@@ -39,7 +41,8 @@ Block                          Function
 =============================  ================================================================================
 pad0p25, pad0p5, pad1, pad2    Untrimmed switched Pi pads of 0.25, 0.5, 1 and 2 dB
 pad4, pad8                     Trimmed pads of 4 and 8 dB with a 5-bit shunt trim (pad8 is placed three times)
-core                           The eight pads in line from RFIN to RFOUT
+ind0p25                        Series inductor of 0.25 nH, the kit's inductor2, one turn (placed four times)
+core                           The eight pads and four inductors in line from RFIN to RFOUT
 refdiv                         cap_cmim arrays that hold rfout at the 4 dB and 8 dB ratios (tap4, tap8)
 mux                            Tap select, input swap and enable
 preamp                         Differential preamplifier with power-down
@@ -135,9 +138,18 @@ Reference     0000000    none
 
 Before done, ``en`` and the trims are driven by the calibration and ``atten`` has no effect. After done the trims
 hold the calibrated codes. With ``corr_en`` high, each trim is its calibrated code less a fixed correction for that
-pad, clamped to 0 to 31. The corrections are 0 in this design, because every RF error row was lowest without them
-(design notes, section 4), so ``corr_en`` has no effect. A higher trim code adds attenuation, in nominal steps of
-0.05 dB.
+pad, clamped to 0 to 31. A higher trim code adds attenuation, in nominal steps of 0.05 dB. The corrections are given
+below. They remove the calibration level's shift of each trimmed pad at RF, centred over the four corners (design
+notes, section 20), so ``corr_en`` must be high in operation.
+
+=========  ==========
+Pad        Correction
+=========  ==========
+p16a       2 codes
+p16b       1 code
+p8         1 code
+p4         5 codes
+=========  ==========
 
 4. Calibration
 --------------
@@ -260,8 +272,10 @@ phase of S21 against state 0.
 7. Layout
 ---------
 
-The core is drawn by ``layout/core.py``. The pads abut in line from RFIN to RFOUT, and p16a and p16b are the same
-drawn 8 dB pad. refdiv, mux, preamp and latch are not drawn.
+The core is drawn by ``layout/core.py``. The pads sit in line from RFIN to RFOUT, and p16a and p16b are the same
+drawn 8 dB pad. Each inductor cell is as wide as its leads, and its neighbours are placed as close as the kit's
+inductor marker allows, so that no other shape lies inside a marker and no two markers overlap. refdiv, mux, preamp
+and latch are not drawn.
 
 .. figure:: core_layout.png
 
@@ -278,8 +292,11 @@ drawn 8 dB pad. refdiv, mux, preamp and latch are not drawn.
 The X-band variant, with series-inductance compensation in each pad, is not built.
 
 Rows that are missed or not yet run stand in signoff/pending with their reason, and the tables of section 5 mark
-them pending. The RF rows that the extracted core misses are traced to the wiring capacitance of the drawn pads in the
-design notes, section 13.
+them pending.
+
+The RF rows are judged on capacitance-only extraction, as the specification requires. The TopMetal2 line's own
+inductance (about 1.0 nH over 814 um by Grover's formulas) is left out. ``make line-inductance`` reruns the rf
+testbench with it, and return loss at ss_hot then reaches only -9.4 dB (design notes, section 21).
 
 signoff's LVS cannot read the isolbox that every pad holds. ``make extracted`` matches every other device of the pads
 and the core by model, size and connectivity, and stands in for it.

@@ -68,8 +68,8 @@ Corrections p16a/p16b/p8/p4   err_4     err_8     err_16     err_31.75
 6 2 3 3                       0.571     0.503     0.963      1.806
 ============================  ========  ========  =========  ===========
 
-The table gives the worst of four corners in dB. The corrections are 0, and the sequencer keeps the means to apply
-them.
+The table gives the worst of four corners in dB. The corrections were left at 0 then, and the sequencer kept the
+means to apply them. Section 20 gives the corrections of the present core.
 
 5. Trim range over the corners
 ------------------------------
