@@ -115,9 +115,9 @@ def test_project_configurations_load(monkeypatch):
     text = tables.build("CI run", [("signoff/lilstep.toml", empty), ("signoff/core.toml", empty)],
                         pending_path="signoff/pending")
     rows = table_rows(text)
-    for name in ("insertion_loss", "error_31.75db", "compression", "model_agreement", "core_insertion_loss"):
+    for name in ("insertion_loss", "error_31.75db", "return_loss_out", "compression", "model_agreement",
+                 "core_insertion_loss", "preamp_powerup_margin", "inductor_q"):
         assert rows[name][3] == "not run"
-    assert rows["return_loss_out"][-1] == "not run, pending"
 
 
 # ----------------------------------------------------------------------------
