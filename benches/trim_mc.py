@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lilstep import trim
-from lilstep.core import (BenchError, PADS, TRIMMED_PADS as TRIMMED, core_ports, defined_subcircuits,
+from lilstep.core import (BenchError, PADS, TRIMMED_PADS as TRIMMED, core_cells, core_ports, defined_subcircuits,
                           enable_port, environment, trim_ports)
 from lilstep.trim import CODES, CODE_START, TrimError
 
@@ -52,7 +52,7 @@ LIMIT_V         = 40e-3
 MOST_DECISIONS  = 24
 
 SEARCHED = ["p16a", "p16b"]
-SUBCIRCUITS = ["pad0p25", "pad0p5", "pad1", "pad2", "pad4", "pad8", "refdiv", "mux", "preamp", "latch"]
+LOAD_SUBCIRCUITS = ["refdiv", "mux", "preamp", "latch"]
 CORE_FILE = ROOT / "cells" / "core.spice"
 
 
@@ -372,7 +372,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     defined = defined_subcircuits(env["SIGNOFF_NETLIST"])
-    absent = [name for name in SUBCIRCUITS if name not in defined]
+    absent = [name for name in core_cells(CORE_FILE) + LOAD_SUBCIRCUITS if name not in defined]
     if absent:
         raise BenchError(f"{env['SIGNOFF_NETLIST']} defines no {', '.join(absent)}; list them in the cell of bench trim_mc")
 

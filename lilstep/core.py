@@ -52,3 +52,18 @@ def core_ports(path):
 def defined_subcircuits(path):
     text = Path(path).read_text()
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def core_cells(path):
+    """Subcircuits that the core instantiates, in the order of first use."""
+    path = Path(path)
+    text = re.sub(r"\n\+", " ", path.read_text())
+    body = re.search(r"(?ims)^\s*\.subckt\s+core\b[^\n]*\n(.*?)^\s*\.ends", text)
+    if not body:
+        raise BenchError(f"{path}: no subcircuit core")
+    cells = []
+    for line in body[1].splitlines():
+        words = [word for word in line.split(";")[0].split() if "=" not in word]
+        if words and words[0][0].lower() == "x" and words[-1].lower() not in cells:
+            cells.append(words[-1].lower())
+    return cells

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lilstep.core import (BenchError, PADS, core_ports, defined_subcircuits, enable_port,
+from lilstep.core import (BenchError, PADS, core_cells, core_ports, defined_subcircuits, enable_port,
                           trim_ports)
 from lilstep.spice import ngspice
 
@@ -34,7 +34,6 @@ TRIMMED = {
     "p4":   4.0,
 }
 
-CORE_SUBCIRCUITS = ["pad0p25", "pad0p5", "pad1", "pad2", "pad4", "pad8"]
 LOAD_SUBCIRCUITS = ["refdiv", "mux", "preamp"]
 
 # refdiv idle, mux disabled, preamp powered down
@@ -66,7 +65,7 @@ def rf_corrections(path):
 def netlist_has_loads(env, bench, extra=()):
     """Check that the netlist holds the core's cells and the rfout load's, the preamp among them."""
     defined = defined_subcircuits(env["SIGNOFF_NETLIST"])
-    absent = [name for name in CORE_SUBCIRCUITS + LOAD_SUBCIRCUITS + list(extra) if name not in defined]
+    absent = [name for name in core_cells(CORE_FILE) + LOAD_SUBCIRCUITS + list(extra) if name not in defined]
     if absent:
         raise BenchError(f"{env['SIGNOFF_NETLIST']} defines no {', '.join(absent)}; "
                          f"list them in the cell of bench {bench}")

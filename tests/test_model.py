@@ -553,6 +553,24 @@ def test_bench_needs_the_extracted_core():
         bench.netlist_has_loads(environment, "model", ["latch", "core"])
 
 
+def test_core_cells_known_answer(tmp_path):
+    from lilstep.core import BenchError, core_cells
+    assert core_cells(ROOT / "cells" / "core.spice") == ["pad0p25", "pad0p5", "ind0p25", "pad1", "pad2", "pad8", "pad4"]
+    path = tmp_path / "core.spice"
+    path.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(BenchError, match="no subcircuit core"):
+        core_cells(path)
+
+
+def test_bench_needs_the_inductor_cell(tmp_path):
+    text = (CASES / "netlist_no_core.spice").read_text()
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(text.replace("ind0p25", "core"))
+    environment = dict(NETLIST_ENV, SIGNOFF_NETLIST=str(netlist))
+    with pytest.raises(bench.BenchError, match="defines no ind0p25; list them in the cell of bench model"):
+        bench.netlist_has_loads(environment, "model", ["latch", "core"])
+
+
 def test_bench_needs_the_real_preamp(tmp_path):
     text = (CASES / "netlist_no_core.spice").read_text()
     netlist = tmp_path / "netlist.spice"

@@ -20,6 +20,9 @@
 .subckt pad8 a b
 .ends pad8
 
+.subckt ind0p25 a b
+.ends ind0p25
+
 .subckt refdiv a b
 .ends refdiv
 
