@@ -230,23 +230,23 @@ signoff/pending with its reason.
 
 .. include:: datasheet_tables.rst
 
-The model's own figures over the 128 states, from the model testbench of the same CI run (commit 5ec0743 on
+The model's own figures over the 128 states, from the model testbench of the same CI run (commit 940d9a7 on
 2026-12-23), are given below. Errors are worst magnitudes over 0.5 to 6 GHz against the nominal 0.25 dB a code.
-Before trim every trimmed pad sits at code 16, and after trim at the code that the DC search returns. Sigma is the
-largest standard deviation of a state from rppd mismatch, trim resolution and comparator noise, the noise being an
-estimate from .noise.
+Before trim every trimmed pad sits at code 16, and after trim at the code that the DC search returns less its RF
+correction. Sigma is the largest standard deviation of a state from rppd mismatch, trim resolution and comparator
+noise, the noise being an estimate from .noise.
 
 =================================================  ======  =======  ======  ======
 Model figure                                       tt      ss_cold  ss_hot  ff_hot
 =================================================  ======  =======  ======  ======
-Worst amplitude error before trim (dB)             1.18    1.74     2.79    1.43
-Worst amplitude error after trim (dB)              1.74    1.22     1.87    2.17
-RMS error over the 128 states after trim (dB)      1.16    0.86     1.22    1.39
-Worst phase error at 6 GHz after trim (deg)        33.6    35.6     37.8    33.1
-Worst S11 over the 128 states (dB)                 -9.51   -9.81    -9.74   -9.36
-Worst S22 over the 128 states (dB)                 -7.30   -7.54    -7.69   -7.40
+Worst amplitude error before trim (dB)             1.26    0.95     0.49    0.97
+Worst amplitude error after trim (dB)              0.38    0.86     0.52    0.82
+RMS error over the 128 states after trim (dB)      0.19    0.49     0.29    0.46
+Worst phase error at 6 GHz after trim (deg)        7.5     6.9      6.2     5.6
+Worst S11 over the 128 states (dB)                 -12.29  -11.58   -10.94  -12.41
+Worst S22 over the 128 states (dB)                 -11.03  -11.20   -11.00  -11.20
 Largest sigma of a state after trim (dB)           0.050   0.044    0.044   0.052
-Sigma of the 16 dB state before trim (dB)          0.047   0.047    0.047   0.047
+Sigma of the 16 dB state before trim (dB)          0.048   0.048    0.048   0.048
 =================================================  ======  =======  ======  ======
 
 6. Typical performance curves

@@ -1,45 +1,47 @@
 # lilstep
 
-lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to 31.75 dB from DC to 6 GHz, for one element path of a phased-array transceiver. Eight switched Pi pads sit between two 0.4 nH bond wires. The 16 dB bit is split into two 8 dB pads, p16a and p16b, placed apart with p4 and p8 between them. At start-up a sequencer trims the three 8 dB pads and the 4 dB pad against a charge-sharing capacitive reference, with a two-stage preamplifier and a StrongARM latch as the comparator.
+lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to 31.75 dB from DC to 6 GHz, for one element path of a phased-array transceiver. Eight switched Pi pads sit between two 0.4 nH bond wires, with four 0.25 nH series inductors between pad groups that make the line a low-pass ladder. The 16 dB bit is split into two 8 dB pads, p16a and p16b, placed apart with p4 and p8 between them. At start-up a sequencer trims the three 8 dB pads and the 4 dB pad against a charge-sharing capacitive reference, with a two-stage preamplifier and a StrongARM latch as the comparator, and then adds a fixed RF code correction to each.
 
 ```
- RFIN -bond- p0.25 - p0.5 - p1 - p2 - p16a - p4 - p8 - p16b -bond- RFOUT
-                                                                 |
-                      refdiv (cmim) -> mux -> preamp -> latch -> sequencer
+ RFIN -bond- p0.25 - p0.5 - L - p1 - p2 - L - p16a - p4 - L - p8 - L - p16b -bond- RFOUT
+                                                                               |
+                                    refdiv (cmim) -> mux -> preamp -> latch -> sequencer
 ```
 
 ## 1. Results
 
-All figures below come from one CI run, `bash .ci/run` with an empty HOME on a clean clone of commit 5ec0743 on 2026-12-23 (8 cores, 815 s in all). The core is drawn (layout/core.py), and every RF bench simulates it extracted whole (schematic devices with the wiring capacitance of a Magic run, `make extracted`). refdiv, mux, preamp and latch are schematic, with no wiring estimate. The mismatch bench trim_mc takes the pads extracted alone. ss_cold is 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C. A figure marked with * misses its limit and stands in signoff/pending.
+All figures below come from one CI run, `bash .ci/run` with an empty HOME on a clean clone of commit 940d9a7 on 2026-12-23 (8 cores, 930 s in all), whose `signoff run` ended in SIGNOFF PASS for signoff/lilstep.toml and SIGNOFF OPEN for signoff/core.toml (its LVS rows, below). The core is drawn (layout/core.py), and every RF bench simulates it extracted whole (schematic devices and the series inductors' lumped model with the wiring capacitance of a Magic run, `make extracted`). refdiv, mux, preamp and latch are schematic, with estimated wire loads. The mismatch bench trim_mc takes the pads and inductor extracted alone. ss_cold is 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Insertion loss, reference state, 6 GHz (dB) | at most 8 | extracted core | 4.98 | 5.31 | 5.76 | 4.90 |
-| Error of the 4 dB state, 0.5 to 6 GHz (dB) | at most 0.6 | extracted core | 0.72* | 0.63* | 0.74* | 0.83* |
-| Error of the 8 dB state (dB) | at most 0.8 | extracted core | 0.69 | 0.56 | 0.69 | 0.83* |
-| Error of the 16 dB state (dB) | at most 1.2 | extracted core | 1.10 | 0.77 | 0.92 | 1.33* |
-| Error of the 31.75 dB state (dB) | at most 1.9875 | extracted core | 1.92 | 1.46 | 2.01* | 2.38* |
-| Input return loss, 0.5 to 6 GHz (dB) | at most -10 | extracted core | -9.54* | -9.84* | -9.76* | -9.39* |
-| Output return loss, 0.5 to 6 GHz (dB) | at most -10 | extracted core | -7.31* | -7.55* | -7.70* | -7.41* |
-| Calibration cycles at 10 MHz | at most 200 | extracted core | 127 | 127 | 127 | 127 |
-| Pad error after the whole-circuit calibration (dB) | at most 0.1 | extracted core | 0.017 | 0.021 | 0.022 | 0.026 |
-| Input 1 dB compression, 2 GHz (dBm) | at least 0 | extracted core | 12.4 | 13.2 | 11.8 | 10.8 |
+| Insertion loss, reference state, 6 GHz (dB) | at most 8 | extracted core | 4.23 | 4.53 | 4.94 | 4.18 |
+| Error of the 4 dB state, 0.5 to 6 GHz (dB) | at most 0.6 | extracted core | 0.21 | 0.37 | 0.21 | 0.32 |
+| Error of the 8 dB state (dB) | at most 0.8 | extracted core | 0.16 | 0.30 | 0.25 | 0.23 |
+| Error of the 16 dB state (dB) | at most 1.2 | extracted core | 0.25 | 0.66 | 0.55 | 0.57 |
+| Error of the 31.75 dB state (dB) | at most 1.9875 | extracted core | 0.32 | 0.93 | 0.48 | 1.05 |
+| Input return loss, 0.5 to 6 GHz (dB) | at most -10 | extracted core | -12.28 | -11.58 | -10.94 | -12.40 |
+| Output return loss, 0.5 to 6 GHz (dB) | at most -10 | extracted core | -10.89 | -11.07 | -11.00 | -11.05 |
+| Calibration cycles at 10 MHz | at most 200 | extracted core | 131 | 131 | 131 | 131 |
+| Pad error after the whole-circuit calibration (dB) | at most 0.1 | extracted core | 0.017 | 0.009 | 0.024 | 0.012 |
+| Input 1 dB compression, 2 GHz (dBm) | at least 0 | extracted core | 12.3 | 13.3 | 11.8 | 10.7 |
 | Supply current during calibration (uA) | at most 600 | extracted core | 89 | | | |
-| Model against the extracted core, 16 dB state, 6 GHz (dB) | at most 0.25 | model | 0.0061 | 0.0064 | 0.0065 | 0.0057 |
-| Comparator noise at the preamp input, estimate from .noise (uV rms) | at most 150 | schematic | 105 | 91 | 111 | 118 |
-| Core alone, insertion loss at 6 GHz (dB) | at most 8 | extracted core | 4.90 | 5.23 | 5.65 | 4.82 |
-| Phase error at 6 GHz, stretch (deg) | at most 5 | extracted core | 33.6* | 35.6* | 37.8* | 33.1* |
-| Error of the 16 dB state at 8 GHz, stretch (dB) | at most 1.2 | extracted core | 1.75* | 1.42* | 1.64* | 2.01* |
+| Model against the extracted core, 16 dB state, 6 GHz (dB) | at most 0.25 | model | 0.024 | 0.026 | 0.026 | 0.021 |
+| Comparator noise at the preamp input, estimate from .noise (uV rms) | at most 150 | schematic | 102 | 89 | 109 | 115 |
+| Preamplifier settled ahead of the first strobe (ns) | at least 250 | schematic | 720 | 553 | 600 | 834 |
+| Series inductor Q at 6 GHz | at least 10 | extracted inductor | 10.2 | 10.2 | 10.2 | 10.2 |
+| Core alone, insertion loss at 6 GHz (dB) | at most 8 | extracted core | 4.17 | 4.47 | 4.86 | 4.13 |
+| Phase error at 6 GHz, stretch (deg) | at most 5 | extracted core | 4.90 | 4.71 | 3.53 | 3.71 |
+| Error of the 16 dB state at 8 GHz, stretch (dB) | at most 1.2 | extracted core | 0.33 | 0.41 | 0.08 | 0.82 |
 
-At tt over 40 mismatch samples, the 16 dB state's DC error after trim is -0.079 to +0.071 dB (three sigma about the mean, limit 0.15 dB), +0.025 to +0.348 dB before trim, and the comparator offset is -1.42 to +1.31 mV (limit 2.5 mV). The sequencer's bench and reset test report no failure. Through the stock OpenROAD flow (flow/run.py), the routed sequencer has 27.6 ns of setup slack and 0.133 ns of hold slack over the slow and fast corners with a 5% derate, no routing violation, 348 standard cells and 12365 um² of core. The trim codes of every search stay inside 1 to 30 at every corner (11 to 27). The rows of the project's own (trim codes, trim steps and range, taps, decision threshold, preamplifier gain, comparator noise) are in signoff/lilstep.toml.
+At tt over 40 mismatch samples, the 16 dB state's DC error after trim is -0.087 to +0.098 dB (three sigma about the mean, limit 0.15 dB), +0.23 to +0.58 dB before trim, and the comparator offset is -1.67 to +1.73 mV (limit 2.5 mV). The sequencer's bench and reset test report no failure. Through the stock OpenROAD flow (flow/run.py), the routed sequencer has 27.8 ns of setup slack and 0.140 ns of hold slack over the slow and fast corners with a 5% derate, no routing violation, 422 standard cells and 14005 um² of core. The calibration-level codes of every search run from 10 to 24 over the corners and the RF codes, less their corrections of 2, 1, 1 and 5 codes for p16a, p16b, p8 and p4, from 6 to 22. The rows of the project's own (trim codes, trim steps and range, taps, decision threshold, preamplifier gain and power-up, inductor Q, comparator noise) are in signoff/lilstep.toml.
 
-The model (lilstep/model.py, bench `model`) cascades each extracted pad, simulated alone at the corner, with the bond wires and the rfout load for all 128 states, and adds rppd mismatch, trim resolution and comparator noise as standard deviations. Its worst amplitude error over 0.5 to 6 GHz is 1.18 dB before trim and 1.74 dB after trim at tt (1.43 and 2.17 dB at ff_hot, 2.79 and 1.87 dB at ss_hot), with an RMS over the 128 states of 1.16 dB after trim at tt. The trim at the calibration level returns codes below the middle code at tt and ff_hot, which lowers every trimmed pad's attenuation, so there the RF error after trim is larger than at code 16. Its mismatch sigma of the 16 dB state before trim, from the kit's rppd matching alone, is 0.047 dB, against 0.054 dB (a sixth of the three-sigma span) from trim_mc, which also varies the switches. The comparator noise is an estimate from .noise of the preamplifier with the latch as its load, because ngspice has no periodic noise analysis, and the latch's own noise is left out (design notes, section 16). The datasheet, doc/datasheet.rst, gives every row at every corner from this run with the model's curves.
+The model (lilstep/model.py, bench `model`) cascades each extracted pad and the extracted inductor, each simulated alone at the corner, with the bond wires and the rfout load for all 128 states, and adds rppd mismatch, trim resolution and comparator noise as standard deviations. Its worst amplitude error over 0.5 to 6 GHz after trim is 0.38 dB at tt and 0.86 dB at ss_cold, the worst corner (1.26 and 0.95 dB before trim), with an RMS over the 128 states of 0.19 dB at tt. Over all 128 states its worst phase error at 6 GHz is 7.5 degrees at tt and 5.6 to 6.9 degrees elsewhere, above the 4.9 degrees of the four states that the stretch row names. The comparator noise is an estimate from .noise of the preamplifier with the latch as its load, because ngspice has no periodic noise analysis, and the latch's own noise is left out (design notes, section 16). The datasheet, doc/datasheet.rst, gives every row at every corner from this run with the model's curves.
 
-The drawn pads put 228 fF of wiring on the RF nets, against the 63 fF that the schematic was sized with, and the return loss and step errors above miss because of it (design notes, section 13). On the schematic with those estimates (CI run of commit 781a569) every binding row was met, with an output return loss of -10.5 dB at ss_hot.
+The RF rows are met by the series inductors, by the trimmed pads' wiring cut by class, by a capacitor across each trimmed shunt arm's fixed resistor that keeps the attenuating pads' phase and attenuation flat with frequency, and by RF corrections centred over the four corners (design notes, sections 17 to 20). The sign-off extraction is capacitance-only, as the specification requires. `make line-inductance`, run outside CI on commit bb2705a (the same circuits as the CI run), adds the drawn line's own inductance (1.00 nH over 814 um, by Grover's formulas) and reruns the rf bench on the pads' own extractions. Return loss then falls to -10.34 and -10.41 dB at tt, -9.41 and -9.48 dB at ss_hot and -10.42 and -10.50 dB at ff_hot (input and output), so at ss_hot the estimate misses -10 dB. Every error row stays within its limit with it (31.75 dB state: 0.50, 0.61 and 0.63 dB at tt, ss_hot and ff_hot), the phase error is 6.0, 3.7 and 4.3 degrees, and the insertion loss grows by 0.19 to 0.26 dB (design notes, section 21).
 
 The X-band variant, with series-inductance compensation in each pad, is not built.
 
-signoff's LVS cannot read an isolbox, which every pad holds, so `make extracted` matches every other device of the pads and the core in its place, as signoff/pending says. DRC of the six pads and the core is clean. The crossings of process, supply and passives are recorded in doc/crossings.rst.
+signoff's LVS matches the inductor cell. It cannot read an isolbox, which every pad holds, so `make extracted` matches every other device of the pads and the core in its place, as signoff/pending says. DRC of the six pads, the inductor and the core is clean. The crossings of process, supply and passives are recorded in doc/crossings.rst; they were run before the inductors, the phase correction and the wire loads, and were not run again.
 
 ![core layout](doc/core_layout.png)
 
@@ -50,10 +52,10 @@ Two commands set up a fresh machine and run the project:
     make calibrate    # packages, sequencer image, drawn core and its extraction, then the whole-circuit calibration at tt
     make test         # packages, sequencer image, then the tests
 
-`.ci/run` installs what is missing, calls `make test`, builds the drawn core (`make gds extracted`) and then runs `signoff run` on each configuration in signoff/: lilstep.toml for the whole circuit and core.toml for the drawn core. Outside CI, `make crossings` runs the shortest benches at the crossings, `make flow` runs the sequencer's flow alone, `make datasheet` redraws the datasheet's curves from the model at tt, and `make datasheet-tables` writes its tables from the values.csv files of a signoff run.
+`.ci/run` installs what is missing, calls `make test`, builds the drawn core (`make gds extracted`) and then runs `signoff run` on each configuration in signoff/: lilstep.toml for the whole circuit and core.toml for the drawn core. Outside CI, `make crossings` runs the shortest benches at the crossings, `make line-inductance` reruns the rf bench with the line's own inductance at tt, ss_hot and ff_hot, `make flow` runs the sequencer's flow alone, `make datasheet` redraws the datasheet's curves from the model at tt, and `make datasheet-tables` writes its tables from the values.csv files of a signoff run.
 
 ## 3. Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic, KLayout's Python module in $PYTHON_EXE, OpenROAD-flow-scripts with Yosys and OpenROAD in $FLOW_HOME, the SG13G2 kit under $PDK_ROOT, the Python packages of requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Every open item stands in signoff/pending, which CI prints.
+The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic, KLayout's Python module in $PYTHON_EXE, OpenROAD-flow-scripts with Yosys and OpenROAD in $FLOW_HOME, the SG13G2 kit under $PDK_ROOT, the Python packages of requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, klayout), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Every open item stands in signoff/pending, which CI prints.
 
 The design notes under doc/ keep each design failure with its cause and fix, and the design review keeps each finding with the run that covers it.
