@@ -277,8 +277,7 @@ none       ss_hot  -9.76    -7.70    5.756   0.743   0.923   2.008
 0.25 nH    ss_hot  -10.95   -10.54   5.338   0.556   0.767   1.565
 =========  ======  =======  =======  ======  ======  ======  =========
 
-The 0.25 nH loop (w 16 um, d 112 um) is kept, because the output end holds more capacitance than the input end. The
-inductor bench gives 0.252 nH, 0.93 ohm, Q 10.2 and a self-resonance of 75 GHz at tt.
+The 0.25 nH loop (w 16 um, d 112 um) is kept, because the output end holds more capacitance than the input end.
 
 Two LVS failures were met on the inductor cell. The kit's deck drops a net that touches no device, so the cell lost
 its vdd port, and the core draws the vdd rail across it. The deck measures the winding from all metal inside the
@@ -289,7 +288,8 @@ The first core placed each inductor cell as wide as its marker (204 um), which l
 line between the pads and the leads. The cell is now as wide as its leads, and the core places every neighbour as
 close as the markers allow. No shape of another cell may lie inside a marker grown by 1 um (a build check stops on
 one), and neighbouring markers may not overlap, which sets at least 205 um between inductor centres. The line fell to
-814 um, and S22 at tt moved from -10.79 to -11.13 dB.
+814 um, and S22 at tt moved from -10.79 to -11.13 dB. The narrowed cell holds 13.1 fF at each lead, and the inductor
+bench gives 0.252 nH, 0.93 ohm and Q 10.2 at 6 GHz and a self-resonance of 87.5 GHz (CI run of commit 940d9a7).
 
 18. Wiring of the trimmed pads
 ------------------------------
