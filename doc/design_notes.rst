@@ -285,7 +285,7 @@ marker, so 1 um of line inside it read as a width of 1 um. The PCell now sits 1 
 has the substrate terminal that the deck gives the device. signoff's LVS then matches the cell.
 
 The first core placed each inductor cell as wide as its marker (204 um), which left 808 um of the core's 1184 um of
-line between the pads and the leads. The cell is now as wide as its leads, and the core places every neighbour as
+line between the pads and the inductor leads. The cell is now as wide as its leads, and the core places every neighbour as
 close as the markers allow. No shape of another cell may lie inside a marker grown by 1 um (a build check stops on
 one), and neighbouring markers may not overlap, which sets at least 205 um between inductor centres. The line fell to
 814 um, and S22 at tt moved from -10.79 to -11.13 dB. The narrowed cell holds 13.1 fF at each lead, and the inductor

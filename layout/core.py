@@ -710,7 +710,7 @@ def inductor_cell(drawing, name):
     centre = size / 2
     drawing.put(cell, variant, centre - marker.center().x, LINE_HALF)
 
-    # line into the leads
+    # line into both leads
     lead = space / 2 + width / 2
     drawing.rect(cell, "TopMetal2", 0.0, -LINE_HALF, centre - lead, LINE_HALF)
     drawing.rect(cell, "TopMetal2", centre + lead, -LINE_HALF, size, LINE_HALF)
@@ -729,7 +729,7 @@ def inductor_cell(drawing, name):
 # ----------------------------------------------------------------------------
 # No shape of another cell may lie inside an inductor's marker, on any layer,
 # and markers must not overlap. The sized marker is cut at its own lower edge,
-# because the line runs along that edge into the leads.
+# because the line runs along that edge into both leads.
 
 MARKER_MARGIN = 1.0
 SCAN_STEP     = 0.5

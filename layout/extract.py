@@ -227,7 +227,7 @@ def lead_nodes(windings, ext_text, nodes):
         for label in winding.nets:
             candidates = named.get(root(plain(label)), set())
             if len(candidates) != 1:
-                raise ExtractError(f"the lead label {label} of an inductor is on no node of Magic's netlist")
+                raise ExtractError(f"lead label {label} of an inductor is on no node of Magic's netlist")
             nets.append(next(iter(candidates)))
         placed.append(Device(winding.name, winding.model, nets, winding.width, winding.length))
     return placed
@@ -617,7 +617,7 @@ def winding_size(cell, texts):
 
 def cut_across(area, ends, gap):
     """(left, bottom, right, top) of a slot from the marker's centre to its
-    edge away from the leads."""
+    edge away from its leads."""
     centre, lead = area.center(), ends.center()
     half = gap // 2
     if abs(lead.y - centre.y) >= abs(lead.x - centre.x):
