@@ -26,19 +26,19 @@ crossings.
 Results
 -------
 
-The table comes from one ``make crossings`` run on 2026-12-22, two benches at a time, on the working tree that
-became the commit named in the README's results, with the pads extracted from the drawn layout. Of 144 rows, 105
-were met.
+The table comes from one ``make crossings`` run on 2026-12-23, two benches at a time, on commit 8c0d2e1 with the
+core extracted whole from the drawn layout (the circuits of the README's CI run). Of 150 rows, 140 were met.
 
-Every comparator row (preamp gain, tap ratio, decision threshold) and compression were met at every crossing, and
-every trim code of the rf bench stayed inside 1 to 30. The RF rows that miss at the sign-off corners on the extracted
-pads miss here too, by similar amounts (input and output return loss, the 4 dB error, and at the hot crossings the
-31.75 dB error); they stand in signoff/pending with their corner figures, and design notes section 13 holds the
-cause. The 16 dB error reached 1.21 dB at ff_hot_low against 1.2 dB, as it does at ff_hot. The stretch rows (phase
-error, 16 dB error at 8 GHz) miss as at the corners.
+Every binding RF row was met at every crossing: insertion loss 3.77 to 4.82 dB, input return loss -13.27 to -11.28
+dB, output return loss -11.39 to -10.89 dB, and the errors of the 4, 8, 16 and 31.75 dB states at most 0.37, 0.33,
+0.57 and 1.23 dB. Every comparator row (preamp gain, power-up margin, tap ratio, decision threshold) and compression
+were met, and every trim code of the rf bench stayed inside 1 to 30. The tap ratio reached -0.0137 dB at ff_hot_low
+and the decision threshold 0.092 mV at ss_cold_bcs, against 0.015 dB and 0.1 mV.
 
-trim_range fell to 1.26 to 1.40 dB at the slow and low-supply crossings against 1.5 dB. That row holds the trim's
-nominal range at tt only, and the codes found at each crossing stayed inside 1 to 30, so the calibration still
-reaches its target there. No block stopped working at any crossing, and nothing was mended for them.
+The stretch row phase_error missed at five crossings, up to 9.1 degrees at ss_hot_bcs and 8.6 degrees at
+ff_hot_wcs, because the phase-correction capacitors move with the capacitor corner while the resistors and switches
+they balance move with theirs. trim_range fell to 1.24 to 1.49 dB at five crossings against 1.5 dB. That row holds
+the trim's nominal range at tt only, and the codes found at each crossing stayed inside 1 to 30, so the calibration
+still reaches its target there. No block stopped working at any crossing, and nothing was mended for them.
 
 .. include:: crossings_table.rst
