@@ -2,10 +2,10 @@
 // rf_correction.svh  RF code correction of each trimmed pad
 // ============================================================================
 
-// Every state's attenuation falls with frequency, so each trimmed pad is set
-// above its calibration-level code by about half of its state's fall over
-// 0.5 to 6 GHz. The sequencer subtracts these values from the calibrated
-// codes, so a negative value raises the code and the attenuation.
+// The calibration level raises the bypass switches' on-resistance, so each
+// trimmed pad reads more attenuation at RF than at the level. The sequencer
+// subtracts these codes from the calibrated ones, which centres each state's
+// error band over 0.5 to 6 GHz across the corners (rf bench).
 
 localparam int RF_CORRECTION_P16A = 2;
 localparam int RF_CORRECTION_P16B = 1;

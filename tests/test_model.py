@@ -562,19 +562,11 @@ def test_core_cells_known_answer(tmp_path):
         core_cells(path)
 
 
-def test_bench_needs_the_inductor_cell(tmp_path):
+@pytest.mark.parametrize("cell", ["ind0p25", "preamp"])
+def test_bench_needs_the_inductor_and_the_real_preamp(tmp_path, cell):
     text = (CASES / "netlist_no_core.spice").read_text()
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text(text.replace("ind0p25", "core"))
+    netlist.write_text(text.replace(cell, "core"))
     environment = dict(NETLIST_ENV, SIGNOFF_NETLIST=str(netlist))
-    with pytest.raises(bench.BenchError, match="defines no ind0p25; list them in the cell of bench model"):
-        bench.netlist_has_loads(environment, "model", ["latch", "core"])
-
-
-def test_bench_needs_the_real_preamp(tmp_path):
-    text = (CASES / "netlist_no_core.spice").read_text()
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(text.replace("preamp", "core"))
-    environment = dict(NETLIST_ENV, SIGNOFF_NETLIST=str(netlist))
-    with pytest.raises(bench.BenchError, match="defines no preamp; list them in the cell of bench model"):
+    with pytest.raises(bench.BenchError, match=f"defines no {cell}; list them in the cell of bench model"):
         bench.netlist_has_loads(environment, "model", ["latch", "core"])
