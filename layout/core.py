@@ -336,6 +336,11 @@ UNIT_PITCH     = 1.35   # SalBlock space of neighbouring units
 RES_Y          = 7.0
 UNIT_Y         = 2.6
 TRACK_PITCH    = 0.65
+# source bus above the shunt switch and the via farm beside it
+BUS_HEIGHT     = 1.15   # Metal2 keeps 0.24 um from the trimmed arm's a rail
+FARM_BOTTOM    = -1.5
+FARM_GAP       = 5.0    # arm to isolbox, beyond the first drawing's 3.3 um
+FARM_WIDTH     = 1.5 + FARM_GAP
 # units of each branch, series (s) or parallel (p), LSB first
 BRANCHES = [("s", 4), ("s", 2), ("s", 1), ("p", 2), ("p", 4)]
 # left edge of each trim switch and of the shunt switch in the arm
@@ -363,6 +368,31 @@ def arm_rail(main, trims=False):
     if trims:
         return UNIT_Y + UNIT_L + 0.89
     return RES_Y + max(UNIT_L, main[1]) + 1.3
+
+
+def source_farm(drawing, cell, device, vss_x):
+    """Source bus of the shunt switch on Metal1 and Metal2, and the via farm
+    beside it from Metal1 to TopMetal1. Returns the farm's box."""
+    bottom = device["top"] - 0.35
+    top = bottom + BUS_HEIGHT
+    left, right = vss_x - 0.15, vss_x - 0.15 + FARM_WIDTH
+    start = device["even"][0] - 0.08
+    for metal in ("Metal1", "Metal2"):
+        drawing.rect(cell, metal, start, bottom, left + 0.3, top)
+    span = left - 0.4 - start
+    drawing.via(cell, (start + left - 0.4) / 2, (bottom + top) / 2, "Metal1", "Metal2",
+                rows_between(span, 0.41, 0.19, 0.05), rows_between(BUS_HEIGHT, 0.41, 0.19, 0.05))
+
+    # Via1 to Via4 are 9 ohm a cut, so each level gets a few hundred cuts.
+    # The stack's plates stand 0.25 um beyond its Via1 array.
+    height = top - FARM_BOTTOM
+    columns = rows_between(FARM_WIDTH, 0.41, 0.19, 0.30)
+    rows = rows_between(height, 0.41, 0.19, 0.30)
+    top1 = (rows_between(FARM_WIDTH, 0.84, 0.42, 0.45), rows_between(height, 0.84, 0.42, 0.65))
+    drawing.via(cell, (left + right) / 2, (FARM_BOTTOM + top) / 2, "Metal1", "TopMetal1", columns, rows, top1)
+    for metal in ("Metal1", "Metal2"):
+        drawing.rect(cell, metal, left, FARM_BOTTOM, right, top)
+    return (left, FARM_BOTTOM, right, top)
 
 
 def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
@@ -456,9 +486,11 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
     ma_left = TRIM_X[0] if trims else device["odd"][0]
     ma_right = max(device["odd"][-1] + 0.08, main_low[0] + 0.2)
     drawing.rect(cell, "Metal1", ma_left, device["bottom"] - 0.2, ma_right, device["bottom"] + 0.2)
-    drawing.wire(cell, "Metal2", 0.3, [(main_low[0], main_low[1]), (main_low[0], device["bottom"])])
-    drawing.via(cell, main_low[0], main_low[1], "Metal1", "Metal2")
-    drawing.via(cell, main_low[0], device["bottom"], "Metal1", "Metal2")
+
+    # The ma drop runs on Metal3, so that Metal2 is free for the source bus.
+    via_chain(drawing, cell, main_low[0], main_low[1], "Metal1", "Metal3")
+    via_chain(drawing, cell, main_low[0], device["bottom"], "Metal1", "Metal3")
+    drawing.wire(cell, "Metal3", 0.3, [main_low, (main_low[0], device["bottom"])])
 
     # shunt switch source to the vss tie below the tracks
     vss_x = max(device["right"], main_x + main[0]) + 0.6
@@ -468,6 +500,7 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
         join([(dummies[1], UNIT_Y - 0.28), (dummies[1], device["top"]), (device["even"][0], device["top"])])
     drawing.rect(cell, "Metal1", device["even"][-1] - 0.08, device["top"] - 0.2, vss_x + 0.15, device["top"] + 0.2)
     join([(vss_x, device["top"]), (vss_x, tie_y)])
+    farm = source_farm(drawing, cell, device, vss_x)
     tap(drawing, cell, 0.0, tie_y - 0.6, vss_x + 0.4, tie_y)
     if drop > 0:
         # Second tie under the switches, since LU.b allows 20 um to a tie at most.
@@ -481,7 +514,7 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
         drawing.wire(cell, "Metal2", 0.3, [(gx, gy), (gx, ty)])
         via_chain(drawing, cell, gx, ty, "Metal2", "Metal3")
     info = {"rail": rail, "rail_end": right_edge, "width": vss_x + 0.6, "tie": tie_y - 0.3,
-            "gates": [(net, gx) for net, (gx, _) in gates]}
+            "gates": [(net, gx) for net, (gx, _) in gates], "farm": farm}
 
     # low-pass capacitor above the arm
     # The bottom plate drops to the main resistor's ma head, so that its
@@ -515,6 +548,8 @@ INPUT_Y      = -144.6
 GATE_L       = 40.0
 SERIES_STRAP = 4.28     # outer edge of a series strap from the centre
 SERIES_BLOCK = 9.0      # top of the TopVia2 block above the line
+RAIL_TOP     = -32.0    # vss return on TopMetal1 and TopMetal2, every pad
+RAIL_BOTTOM  = -52.0
 
 PADS = {
     # series (w, l), switch (w, ng), isolbox l, arm (w, l), shunt (w, ng), trimmed, cmim side
@@ -525,6 +560,18 @@ PADS = {
     "pad4":    ((8.0, 0.52),  (180.0, 36), 30.0, (2.0, 1.78), (20.0, 5),  True,  8.8),
     "pad8":    ((6.0, 1.0),   (150.0, 30), 26.0, (2.0, 0.58), (36.0, 9),  True,  8.8),
 }
+
+
+def return_rail(drawing, cell, x1, x2):
+    """A piece of the vss return, TopMetal1 under TopMetal2, across x1..x2.
+    The cuts keep 0.6 um from the piece's ends, so that the arrays of
+    abutting pieces keep their space."""
+    drawing.rect(cell, "TopMetal1", x1, RAIL_BOTTOM, x2, RAIL_TOP)
+    drawing.rect(cell, "TopMetal2", x1, RAIL_BOTTOM, x2, RAIL_TOP)
+    columns = rows_between(x2 - x1, 1.96, 0.90, 0.60)
+    rows = rows_between(RAIL_TOP - RAIL_BOTTOM, 1.96, 0.90, 0.60)
+    drawing.via(cell, (x1 + x2) / 2, (RAIL_TOP + RAIL_BOTTOM) / 2, "TopMetal1", "TopMetal2", 1, 1,
+                (1, 1), (columns, rows))
 
 
 def series_resistor(drawing, cell, centre, width, length, bottom):
@@ -578,8 +625,8 @@ def pad_cell(drawing, name):
     arm_width = arm_info["width"]
 
     # switch column, the hole's origin at (hole_x, hole_y)
-    hole_x = MARGIN + arm_width + 3.3
-    width = hole_x + HOLE + 3.3 + arm_width + MARGIN
+    hole_x = MARGIN + arm_width + 3.3 + FARM_GAP
+    width = hole_x + HOLE + 3.3 + FARM_GAP + arm_width + MARGIN
     drawing.put(cell, sw, hole_x, hole_y)
     drawing.put(cell, arm, MARGIN, arm_y)
     drawing.put(cell, arm, width - MARGIN, arm_y, rotation=180, mirror=True)
@@ -673,6 +720,14 @@ def pad_cell(drawing, name):
         via_chain(drawing, cell, x, tie, "Metal1", "Metal2")
         drawing.wire(cell, "Metal2", 0.3, [(x, tie), (x, VSS_Y)])
         via_chain(drawing, cell, x, VSS_Y, "Metal1", "Metal2")
+    # return rail and the straps down to it from both source farms
+    left, bottom, right, top = arm_info["farm"]
+    for x1, x2 in ((MARGIN + left, MARGIN + right), (width - MARGIN - right, width - MARGIN - left)):
+        drawing.rect(cell, "TopMetal1", x1, RAIL_TOP - 1.0, x2, arm_y + top)
+    return_rail(drawing, cell, 0.0, width)
+    drawing.port(cell, "TopMetal2", "vss", 0.0, RAIL_BOTTOM, 1.0, RAIL_TOP)
+    drawing.port(cell, "TopMetal2", "vss", width - 1.0, RAIL_BOTTOM, width, RAIL_TOP)
+
     well_foot = hole_y - 3.0 - WELL_LENGTH - 0.28
     sub_x = hole_x + HOLE - 1.0 + 0.25
     drawing.wire(cell, "Metal1", 0.3, [(sub_x, well_foot - 2.0), (sub_x, VSS_Y)])
@@ -843,6 +898,8 @@ def core_cell(drawing, pads):
     cell = drawing.cell("core")
     placed = []
     end = 0
+    # stretches without a pad, where the core draws the return itself
+    spans = []
     for name, enable, trim in ORDER:
         pad, width, inputs = pads[name]
         start, footprint = nearest(layout, placed, pad, end)
@@ -850,14 +907,21 @@ def core_cell(drawing, pads):
         x = start * layout.dbu
         if start > end:
             bridge(drawing, cell, end * layout.dbu, x)
+            spans.append([end * layout.dbu, x])
         drawing.put(cell, pad, x, 0.0)
         if name in INDUCTORS:
             drawing.rect(cell, "Metal1", x, VDD_Y - 0.3, x + width, VDD_Y + 0.3)
+            spans.append([x, x + width])
         for net, px in inputs.items():
             label = enable if net == "en" else f"{trim}_{net[1:]}"
             drawing.port(cell, "Metal2", label, x + px - 0.15, INPUT_Y - 0.6, x + px + 0.15, INPUT_Y)
         end = start + round(width / layout.dbu)
+    spans = merged_spans(spans)
     x = end * layout.dbu
+    for x1, x2 in spans:
+        return_rail(drawing, cell, x1, x2)
+    drawing.port(cell, "TopMetal2", "vss", 0.0, RAIL_BOTTOM, 1.0, RAIL_TOP)
+    drawing.port(cell, "TopMetal2", "vss", x - 1.0, RAIL_BOTTOM, x, RAIL_TOP)
     drawing.port(cell, "TopMetal2", "rfin", 0.0, -LINE_HALF, 1.0, LINE_HALF)
     drawing.port(cell, "TopMetal2", "rfout", x - 1.0, -LINE_HALF, x, LINE_HALF)
     drawing.port(cell, "Metal1", "vss", 0.0, VSS_Y - 0.3, 1.0, VSS_Y + 0.3)
@@ -868,6 +932,17 @@ def core_cell(drawing, pads):
         raise ValueError("shapes inside an inductor's marker: "
                          + "; ".join(f"{intruder} in {inductor}" for inductor, intruder in intrusions))
     return cell
+
+
+def merged_spans(spans):
+    """Touching intervals joined, in order."""
+    joined = []
+    for x1, x2 in sorted(spans):
+        if joined and x1 <= joined[-1][1] + 1e-6:
+            joined[-1][1] = max(joined[-1][1], x2)
+        else:
+            joined.append([x1, x2])
+    return joined
 
 
 def bridge(drawing, cell, x1, x2):
