@@ -255,8 +255,10 @@ Four one-turn inductors of the kit's inductor2 PCell sit after p0.5, p2, p4 and 
 the 0.4 nH bond wires form a low-pass ladder. The kit's ngspice models hold no inductor, so ``models/inductor2.spice``
 gives the PCell's parameters an inductance by the current-sheet expression for an octagon ("Simple Accurate
 Expressions for Planar Spiral Inductances", section II) and a series resistance from the TopMetal2 sheet resistance
-and thickness of the kit's typical interconnect stack, with the skin-effect thickness at 6 GHz ("Physical Modeling of
-Spiral Inductors on Silicon", section II). The modified Wheeler expression gives about 1.6 times more for one turn,
+and thickness of the kit's typical interconnect stack, with the skin-effect thickness ("Physical Modeling of Spiral
+Inductors on Silicon", section II). A parallel R-L branch in series with the DC resistance is fitted to that expression
+at 1.25 and 6 GHz, so that the resistance follows frequency in every analysis. The inductor bench at tt gives 0.39 ohm
+at 0.5 GHz, 0.93 ohm at 6 GHz and 0.95 ohm at 8 GHz for the extracted cell. The modified Wheeler expression gives about 1.6 times more for one turn,
 and the current-sheet value at the PCell's default size (35.2 pH) is closer to the PCell's own estimate (33.3 pH).
 Capacitance comes from extraction. Magic reads the IND marker as a comment and the winding as one wire, so
 ``layout/extract.py`` cuts a 3 um slot across each winding opposite its leads in a copy of the layout, and the two
