@@ -35,6 +35,7 @@ GAIN_SPLIT_V  = 0.5e-3
 MUX_R_OHM     = 1e3
 
 CELLS_FOLDER  = ROOT / "cells"
+LINKS_FILE    = ROOT / "build" / "extracted" / "core.links"
 
 
 # ----------------------------------------------------------------------------
@@ -201,6 +202,10 @@ def main():
     netlist_has_loads(env, "model", ["latch", "core"] + fixed_cells)
     chain = model.core_chain(CORE_FILE)
 
+    # Line drawn in the core cell between its neighbours, which the pads
+    # and inductors extracted alone do not hold
+    bridges = model.read_bridges(LINKS_FILE, links)
+
     # DC trim search
     search = trim_search(folder, env, vdd, corrections, "model")
     codes_by_trim = {"before": {pad: MIDDLE_CODE for pad in TRIMMED}, "after": search.rf_codes}
@@ -235,7 +240,9 @@ def main():
     for trim_name, codes in codes_by_trim.items():
         pads = read_pads(folder, chain, codes)
         f = model.common_frequencies(pads, fixed)
-        cascades[trim_name] = model.cascade(pads, model.read_admittance(folder / "load.txt", f), links, fixed)
+        two_ports = fixed | model.bridge_networks(f, bridges)
+        cascades[trim_name] = model.cascade(pads, model.read_admittance(folder / "load.txt", f),
+                                            model.bridged_links(links, bridges), two_ports)
 
     # Every trimmed pad's decisions are taken at the tap8 level. p4 is
     # decided at tap4, whose higher level gives less in dB, so this bounds it.
@@ -264,6 +271,7 @@ def main():
                "noise_decision_db": decision_db,
                "noise_error_db": float(max(terms.noise_after()))}
     figures |= model.figures(result)
+    figures["bridges_ohm"] = float(sum(bridge.ohms for bridge in bridges))
     figures["rounding_rms_codes"] = rounding
     for pad in TRIMMED:
         figures[f"resolution_{pad}_db"] = resolution[pad]

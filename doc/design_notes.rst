@@ -233,6 +233,13 @@ its core runs take the core extracted whole while its pad runs take each pad alo
 netlist holds no extracted core. The agreement is then 0.006 dB at tt (``signoff sim signoff/lilstep.toml model
 --corner tt``), from the wiring between the pads and the coupling across their edges.
 
+About 316 um of the line is drawn in the core cell itself, as bridges between neighbouring cells, so the pads and
+inductors extracted alone do not hold its resistance. The extraction writes one row a bridge to
+``build/extracted/core.links`` (net, upstream instance and port, downstream instance and port, ohms, for example
+``l1 X05.b XL1.a 0.41``), after a comment line that names the tool and GDS. The model bench cascades each bridge as a
+series resistor between the two cells that it joins and prints their sum as ``bridges_ohm``. It fails when the file
+is missing, names an instance that the core does not hold, or leaves out a net between neighbours.
+
 The rf bench lists the core as well, and signoff puts the extracted core in place of ``cells/core.spice`` in the
 p1db, trim and calibrate decks, so every RF row is now judged on the core extracted whole. At tt the rf figures moved
 by 0.03 dB at most (S11 from -9.51 to -9.54 dB) and p1db from 12.4 to 12.35 dBm. trim_mc keeps the pads' own

@@ -272,6 +272,8 @@ class Link:
     name:     str      # pad, or the instance of a fixed two-port
     cell:     str
     switched: bool
+    instance: str = ""
+    output:   str = ""     # net at its b port
 
 
 def core_links(path):
@@ -285,9 +287,9 @@ def core_links(path):
         if device is None or len(enables) > 1 or len(links) == len(devices):
             raise ModelError(f"{path}: no single two-port continues the core from {node}")
         if enables:
-            links.append(Link("p" + enables[0][2:], device.model, True))
+            links.append(Link("p" + enables[0][2:], device.model, True, device.name, device.nodes[1]))
         else:
-            links.append(Link(device.name.lower(), device.model, False))
+            links.append(Link(device.name.lower(), device.model, False, device.name, device.nodes[1]))
         node = device.nodes[1]
     pads = [link.name for link in links if link.switched]
     if pads != PADS:
@@ -298,6 +300,87 @@ def core_links(path):
 def core_chain(path):
     """Cell of each pad of the core, in the cascade's order."""
     return {link.name: link.cell for link in core_links(path) if link.switched}
+
+
+# ----------------------------------------------------------------------------
+# Bridges between the core's cells
+# ----------------------------------------------------------------------------
+
+BRIDGE_CELL = "bridge"
+
+
+@dataclass
+class Bridge:
+    net:        str
+    upstream:   str     # instance.port
+    downstream: str
+    ohms:       float
+
+    @property
+    def name(self):
+        return f"bridge_{self.net}"
+
+
+def read_bridges(path, links):
+    """Line resistance between neighbouring cells of the core, one bridge a net, in the core's order.
+
+    Rows may come in any order. Each must name the net between two
+    neighbours, the upstream cell's b port and the downstream cell's a port."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: bridges of the core not found (make extracted)")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise ModelError(f"{path}: no comment line naming the tool and GDS")
+
+    expected = {}
+    for upstream, downstream in zip(links, links[1:]):
+        expected[upstream.output.lower()] = (f"{upstream.instance}.b", f"{downstream.instance}.a")
+    instances = {link.instance.lower() for link in links}
+
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            net, upstream, downstream, ohms = fields
+            ohms = float(ohms)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable row {line!r}") from None
+        if not (math.isfinite(ohms) and ohms >= 0):
+            raise ModelError(f"{path}:{number}: resistance {ohms!r} is not finite and non-negative")
+        unknown = [end.split(".")[0] for end in (upstream, downstream) if end.split(".")[0].lower() not in instances]
+        if unknown:
+            raise ModelError(f"{path}:{number}: the core holds no instance {', '.join(unknown)}")
+        ends = expected.get(net.lower())
+        if ends is None or (upstream.lower(), downstream.lower()) != tuple(end.lower() for end in ends):
+            raise ModelError(f"{path}:{number}: {net} {upstream} {downstream} is no net between neighbours "
+                             "of the core, from the b port of one to the a port of the next")
+        if net.lower() in found:
+            raise ModelError(f"{path}:{number}: a second row for {net}")
+        found[net.lower()] = Bridge(net, upstream, downstream, ohms)
+
+    missing = [net for net in expected if net not in found]
+    if missing:
+        raise ModelError(f"{path}: no row for {', '.join(missing)}")
+    return [found[net] for net in expected]
+
+
+def bridged_links(links, bridges):
+    """The core's two-ports with each bridge after the cell upstream of it."""
+    after = {bridge.net.lower(): bridge for bridge in bridges}
+    chain = []
+    for link in links:
+        chain.append(link)
+        bridge = after.get(link.output.lower())
+        if bridge is not None:
+            chain.append(Link(bridge.name, BRIDGE_CELL, False))
+    return chain
+
+
+def bridge_networks(f, bridges):
+    return {bridge.name: series_element(f, np.full(len(f), bridge.ohms, dtype=complex)) for bridge in bridges}
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import os
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -293,6 +294,107 @@ def test_admittance_missing():
 
 
 # ----------------------------------------------------------------------------
+# Bridges between the core's cells
+# ----------------------------------------------------------------------------
+
+CORE_LINKS = model.core_links(ROOT / "cells" / "core.spice")
+BRIDGE_NETS = ["n1", "l1", "n2", "n3", "l2", "n4", "n5", "l3", "n6", "l4", "n7"]
+BRIDGE_OHMS = [0.0, 0.41, 0.12, 0.0, 0.38, 0.15, 0.0, 0.35, 0.17, 0.33, 0.09]
+
+
+def test_bridges_read_in_the_core_order():
+    bridges = model.read_bridges(CASES / "core.links", CORE_LINKS)
+    assert [bridge.net for bridge in bridges] == BRIDGE_NETS
+    assert [bridge.ohms for bridge in bridges] == BRIDGE_OHMS
+    assert (bridges[1].upstream, bridges[1].downstream) == ("X05.b", "XL1.a")
+    assert sum(bridge.ohms for bridge in bridges) == pytest.approx(2.00, abs=1e-9)
+
+
+def test_bridges_rows_in_any_order():
+    shuffled = model.read_bridges(CASES / "core_shuffled.links", CORE_LINKS)
+    assert shuffled == model.read_bridges(CASES / "core.links", CORE_LINKS)
+
+
+def test_bridges_sit_between_the_cells_they_join():
+    bridges = model.read_bridges(CASES / "core.links", CORE_LINKS)
+    names = [link.name for link in model.bridged_links(CORE_LINKS, bridges)]
+    assert names == ["p0p25", "bridge_n1", "p0p5", "bridge_l1", "xl1", "bridge_n2", "p1", "bridge_n3",
+                     "p2", "bridge_l2", "xl2", "bridge_n4", "p16a", "bridge_n5", "p4", "bridge_l3",
+                     "xl3", "bridge_n6", "p8", "bridge_l4", "xl4", "bridge_n7", "p16b"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("core_unknown.links", "core_unknown.links:9: the core holds no instance XL9"),
+    ("core_garbled.links", r"core_garbled.links:6: unreadable row"),
+    ("absent.links",       "bridges of the core not found"),
+])
+def test_bridges_bad_file_fails(name, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_bridges(CASES / name, CORE_LINKS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("# written", "written",                    "no comment line"),
+    ("l2   X2.b    XL2.a   0.38\n", "",          "no row for l2"),
+    ("n7   XL4.b   X16B.a  0.09", "n7 XL4.b X16B.a 0.09\nn7 XL4.b X16B.a 0.09", "a second row for n7"),
+    ("l1   X05.b   XL1.a", "l1   XL1.a   X05.b",  "l1 XL1.a X05.b is no net between neighbours"),
+    ("n3   X1.b    X2.a", "n3   X1.b    X4.a",    "n3 X1.b X4.a is no net between neighbours"),
+    ("n6   XL3.b   X8.a    0.17", "n6 XL3.b X8.a -0.17", "resistance -0.17 is not finite"),
+    ("n6   XL3.b   X8.a    0.17", "n6 XL3.b X8.a nan", "resistance nan is not finite"),
+])
+def test_bridges_bad_rows_fail(tmp_path, old, new, message):
+    text = (CASES / "core.links").read_text()
+    assert old in text
+    path = tmp_path / "core.links"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ModelError, match=message):
+        model.read_bridges(path, CORE_LINKS)
+
+
+def test_empty_bridges_file_fails(tmp_path):
+    path = tmp_path / "core.links"
+    path.write_text("")
+    with pytest.raises(ModelError, match="no comment line"):
+        model.read_bridges(path, CORE_LINKS)
+
+
+def core_fixed():
+    return {name: series_two_port(0.0) for name in ("xl1", "xl2", "xl3", "xl4")}
+
+
+def test_bridges_add_their_resistance():
+    bridges = model.read_bridges(CASES / "core.links", CORE_LINKS)
+    networks = core_fixed() | model.bridge_networks(F, bridges)
+    result = model.cascade(ideal_pads(), np.zeros(len(F)), model.bridged_links(CORE_LINKS, bridges), networks)
+    loss = -20 * np.log10(np.abs(result.s[0, :, 1, 0]))
+    expected = loss_db(section(model.BOND_R_OHM) @ section(2.00) @ section(model.BOND_R_OHM))
+    assert loss[0] == pytest.approx(expected, abs=0.002)
+    # 2 ohm more between two 50 ohm ports, each behind a 0.50 ohm bond wire
+    without = model.cascade(ideal_pads(), np.zeros(len(F)), CORE_LINKS, core_fixed())
+    assert loss[0] - (-20 * math.log10(abs(without.s[0, 0, 1, 0]))) == pytest.approx(0.1703, abs=0.001)
+
+
+@pytest.mark.parametrize("first, last", [(20.0, 1.0), (1.0, 20.0)])
+def test_bridge_sits_where_the_file_puts_it(first, last):
+    # Bridges n1 and n7 of unequal resistance on either side of the 4 dB
+    # pad, with a load at rfout. The other bridges hold 1.06 ohm before p4
+    # and 0.85 ohm after it.
+    text = (CASES / "core.links").read_text()
+    path = WRITTEN / f"core_{first:g}_{last:g}.links"
+    path.write_text(text.replace("X05.a   0", f"X05.a   {first:g}").replace("X16B.a  0.09", f"X16B.a  {last:g}"))
+    bridges = model.read_bridges(path, CORE_LINKS)
+    networks = core_fixed() | model.bridge_networks(F, bridges)
+    load = np.full(len(F), 1e-2 + 0j)
+    result = model.cascade(ideal_pads(), load, model.bridged_links(CORE_LINKS, bridges), networks)
+
+    series, shunt = matched_pi(4.0)
+    abcd = (section(model.BOND_R_OHM + first + 1.06) @ pi_abcd(series, shunt, shunt)
+            @ section(0.85 + last, 1e-2) @ section(model.BOND_R_OHM))
+    assert result.s[16, 0, 0, 0] == pytest.approx(to_s(abcd)[0, 0], abs=1e-3)
+    assert result.s[16, 0, 1, 1] == pytest.approx(to_s(abcd)[1, 1], abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
 # Worst and RMS picks
 # ----------------------------------------------------------------------------
 
@@ -545,6 +647,24 @@ def test_noise_deck_gain_and_noise():
     assert lines.index("alter vinp dc = 0.1505") < lines.index("let gain1 = (op3.v(outp) - op3.v(outn) "
                                                               "- op4.v(outp) + op4.v(outn)) / 0.002")
     assert "noise v(outp, outn) vinp dec 20 1meg 10g" in lines
+
+
+def test_bench_needs_the_bridges_of_the_extracted_core(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text((CASES / "netlist_no_core.spice").read_text() + "\n.subckt core a b\n.ends core\n")
+    for name, value in dict(NETLIST_ENV, SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path),
+                            SIGNOFF_VDD="1.2").items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench, "LINKS_FILE", tmp_path / "extracted" / "core.links")
+    with pytest.raises(ModelError, match="core.links: bridges of the core not found"):
+        bench.main()
+    assert not list(tmp_path.glob("*.log"))
+
+
+def test_bench_reads_the_bridges_next_to_the_extracted_core():
+    cells = tomllib.loads((ROOT / "signoff" / "lilstep.toml").read_text())["cell"]
+    core = next(cell for cell in cells if cell["name"] == "core")
+    assert bench.LINKS_FILE == (ROOT / core["extracted"]).with_suffix(".links")
 
 
 def test_bench_needs_the_extracted_core():
