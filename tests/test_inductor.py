@@ -104,23 +104,24 @@ def geometry(size):
 
 def winding(size):
     """Mean diameter, fill and length of winding and leads."""
-    g = geometry(size)
-    outer = g["d"] + 2 * g["nr_r"] * g["w"] + 2 * (g["nr_r"] - 1) * g["s"]
-    mean = (g["d"] + outer) / 2
-    return g, mean, (outer - g["d"]) / (outer + g["d"]), 8 * math.tan(math.pi / 8) * g["nr_r"] * mean + 60e-6
+    drawn = geometry(size)
+    outer = drawn["d"] + 2 * drawn["nr_r"] * drawn["w"] + 2 * (drawn["nr_r"] - 1) * drawn["s"]
+    mean = (drawn["d"] + outer) / 2
+    fill = (outer - drawn["d"]) / (outer + drawn["d"])
+    return drawn, mean, fill, 8 * math.tan(math.pi / 8) * drawn["nr_r"] * mean + 60e-6
 
 
 def skin_resistance(size, frequency):
     """Series resistance from the skin depth's share of the thickness (Yue, Wong, section II)."""
-    g, _, _, length = winding(size)
+    drawn, _, _, length = winding(size)
     depth = math.sqrt(SHEET * THICK / (math.pi * frequency * MU0))
-    return SHEET * THICK * length / (g["w"] * depth * (1 - math.exp(-THICK / depth)))
+    return SHEET * THICK * length / (drawn["w"] * depth * (1 - math.exp(-THICK / depth)))
 
 
 def current_sheet(size):
     """Octagonal current-sheet inductance (Mohan et al., section II)."""
-    g, mean, fill, _ = winding(size)
-    return MU0 * g["nr_r"] ** 2 * mean * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill * fill)
+    drawn, mean, fill, _ = winding(size)
+    return MU0 * drawn["nr_r"] ** 2 * mean * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill * fill)
 
 
 def sweep(folder, size, frequencies):
