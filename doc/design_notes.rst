@@ -233,6 +233,13 @@ its core runs take the core extracted whole while its pad runs take each pad alo
 netlist holds no extracted core. The agreement is then 0.006 dB at tt (``signoff sim signoff/lilstep.toml model
 --corner tt``), from the wiring between the pads and the coupling across their edges.
 
+About 316 um of the line is drawn in the core cell itself, as bridges between neighbouring cells, so the pads and
+inductors extracted alone do not hold its resistance. The extraction writes one row a bridge to
+``build/extracted/core.links`` (net, upstream instance and port, downstream instance and port, ohms, for example
+``l1 X05.b XL1.a 0.41``), after a comment line that names the tool and GDS. The model bench cascades each bridge as a
+series resistor between the two cells that it joins and prints their sum as ``bridges_ohm``. It fails when the file
+is missing, names an instance that the core does not hold, or leaves out a net between neighbours.
+
 The rf bench lists the core as well, and signoff puts the extracted core in place of ``cells/core.spice`` in the
 p1db, trim and calibrate decks, so every RF row is now judged on the core extracted whole. At tt the rf figures moved
 by 0.03 dB at most (S11 from -9.51 to -9.54 dB) and p1db from 12.4 to 12.35 dBm. trim_mc keeps the pads' own
@@ -255,8 +262,10 @@ Four one-turn inductors of the kit's inductor2 PCell sit after p0.5, p2, p4 and 
 the 0.4 nH bond wires form a low-pass ladder. The kit's ngspice models hold no inductor, so ``models/inductor2.spice``
 gives the PCell's parameters an inductance by the current-sheet expression for an octagon ("Simple Accurate
 Expressions for Planar Spiral Inductances", section II) and a series resistance from the TopMetal2 sheet resistance
-and thickness of the kit's typical interconnect stack, with the skin-effect thickness at 6 GHz ("Physical Modeling of
-Spiral Inductors on Silicon", section II). The modified Wheeler expression gives about 1.6 times more for one turn,
+and thickness of the kit's typical interconnect stack, with the skin-effect thickness ("Physical Modeling of Spiral
+Inductors on Silicon", section II). A parallel R-L branch in series with the DC resistance is fitted to that expression
+at 1.25 and 6 GHz, so that the resistance follows frequency in every analysis. The inductor bench at tt gives 0.39 ohm
+at 0.5 GHz, 0.93 ohm at 6 GHz and 0.95 ohm at 8 GHz for the extracted cell. The modified Wheeler expression gives about 1.6 times more for one turn,
 and the current-sheet value at the PCell's default size (35.2 pH) is closer to the PCell's own estimate (33.3 pH).
 Capacitance comes from extraction. Magic reads the IND marker as a comment and the winding as one wire, so
 ``layout/extract.py`` cuts a 3 um slot across each winding opposite its leads in a copy of the layout, and the two
