@@ -12,6 +12,9 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import resistance  # noqa: E402
+
 # Devices that Magic does not extract. They are taken from the schematic and
 # their nets are named through the devices around them. Inductors are matched
 # through the labels that this step puts on their leads.
@@ -23,6 +26,7 @@ MOS          = re.compile(r"sg13_[lh]v_[np]mos", re.I)
 RESISTOR     = re.compile(r"rppd|rhigh|rsil", re.I)
 SIZE_TOL     = 0.02
 MAGICRC      = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+ITF          = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
 
 
 class ExtractError(Exception):
@@ -153,13 +157,18 @@ def flatten(subcircuits, top):
     return Netlist(subcircuits[top][0], devices, wires)
 
 
-def read_schematic(paths, cell):
+def read_schematic(paths, cell, subcircuits=None):
+    """The flat schematic of a cell. subcircuits, a dict, is filled with the
+    subcircuits read on the way."""
     text = ""
     for path in paths:
         if not Path(path).is_file():
             raise ExtractError(f"schematic {path} does not exist")
         text += Path(path).read_text(errors="replace") + "\n"
-    return flatten(read_subcircuits(text), cell.lower())
+    found = read_subcircuits(text)
+    if subcircuits is not None:
+        subcircuits.update(found)
+    return flatten(found, cell.lower())
 
 
 # ----------------------------------------------------------------------------
@@ -437,7 +446,25 @@ def wiring(capacitors, known, bodies, substrates=None):
 # Netlist writing
 # ----------------------------------------------------------------------------
 
-def netlist_text(cell, schematic, totals, how):
+def device_line(device, drawn):
+    if not drawn or device.name not in drawn.nodes:
+        return device.line
+    words = device.line.split()
+    return " ".join([words[0], *drawn.nodes[device.name], *words[1 + len(device.nets):]])
+
+
+def split_wiring(totals, splits):
+    """{(node, node): farads}, a split net's share going equally to each of its nodes."""
+    found = defaultdict(float)
+    for (a, b), farads in totals.items():
+        left, right = splits.get(a, [a]), splits.get(b, [b])
+        for node_a in left:
+            for node_b in right:
+                found[tuple(sorted((node_a, node_b)))] += farads / (len(left) * len(right))
+    return dict(found)
+
+
+def netlist_text(cell, schematic, totals, how, drawn=None):
     lines = [f"* {cell}: {how}"]
 
     # The schematic's own R and C are estimates of the wiring, which the
@@ -445,21 +472,27 @@ def netlist_text(cell, schematic, totals, how):
     if schematic.wires:
         lines.append(f"* estimated wiring of the schematic left out: {' '.join(name for name, *_ in schematic.wires)}")
     lines.append(f".subckt {cell} {' '.join(schematic.ports)}")
-    lines += [device.line for device in schematic.devices]
+    lines += [device_line(device, drawn) for device in schematic.devices]
+    if drawn:
+        totals = split_wiring(totals, drawn.splits)
     lines += [f"CW{n} {a} {b} {farads * 1e15:.6g}f" for n, ((a, b), farads) in enumerate(sorted(totals.items()))]
+    if drawn and drawn.resistors:
+        lines.append("* drawn resistance of the RF current paths, computed by layout/extract.py from the GDS")
+        lines += [f"RW{n} {a} {b} {ohms:.6g}" for n, (a, b, ohms) in enumerate(drawn.resistors)]
     lines += [f".ends {cell}", ""]
     return "\n".join(lines)
 
 
-def build(cell, schematic, spice_text, ext_text, how, windings=()):
+def build(cell, schematic, spice_text, ext_text, how, windings=(), drawn=None):
     """The extracted netlist's text and its wiring capacitance in farads.
-    windings are the inductors found in the layout, on their lead labels."""
+    windings are the inductors found in the layout, on their lead labels,
+    and drawn the split nodes and resistors of the RF nets."""
     devices, capacitors, bodies, substrates = read_magic(spice_text, ext_text)
     nodes = {node for device in devices for node in device.nets} | {node for a, b, _ in capacitors for node in (a, b)}
     devices += lead_nodes(windings, ext_text, nodes)
     known = map_nets(schematic, devices, nodes, capacitors, bodies)
     totals = wiring(capacitors, known, bodies, substrates)
-    return netlist_text(cell, schematic, totals, how), sum(totals.values())
+    return netlist_text(cell, schematic, totals, how, drawn), sum(totals.values())
 
 
 # ----------------------------------------------------------------------------
@@ -488,7 +521,8 @@ def port_aliases(paths, cell):
 
 def wiring_by_class(text, aliases=None):
     """{class: [to vss, in all]} in farads, from the CW lines of an extracted
-    netlist. A capacitor between two classes counts in both."""
+    netlist. A capacitor between two classes counts in both. A node of a net
+    split by its drawn resistance (net__site) counts as the net."""
     aliases = aliases or {}
 
     def net_class(net):
@@ -503,7 +537,7 @@ def wiring_by_class(text, aliases=None):
             continue
         if len(words) != 4:
             raise ExtractError(f"wiring capacitor line cannot be read: '{line[:60]}'")
-        ends, farads = [word.lower() for word in words[1:3]], number(words[3])
+        ends, farads = [word.lower().split("__")[0] for word in words[1:3]], number(words[3])
         for name in {net_class(net) for net in ends if net != "vss"}:
             totals[name][1] += farads
             if "vss" in ends:
@@ -682,21 +716,33 @@ def main(argv=None):
     parser.add_argument("--gds", required=True)
     parser.add_argument("--schematic", required=True, nargs="+")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--itf", help="the kit's interconnect file, by default the typical one under PDK_ROOT")
     args = parser.parse_args(argv)
     out = Path(args.out)
+    links = out.with_suffix(".links")
+    itf = args.itf or Path(os.environ.get("PDK_ROOT", "/nonexistent"), ITF)
     try:
-        schematic = read_schematic(args.schematic, args.cell)
+        subcircuits = {}
+        schematic = read_schematic(args.schematic, args.cell, subcircuits)
+        drawn = resistance.drawn_resistance(args.gds, args.cell, subcircuits, schematic.devices, itf, lead_pins)
         spice_text, ext_text, windings = run_magic(args.cell, args.gds, out.parent / "work" / args.cell)
-        how = f"devices of {args.schematic[0]} with the wiring capacitance of {args.gds} by Magic, made by layout/extract.py"
-        text, farads = build(args.cell, schematic, spice_text, ext_text, how, windings)
-    except ExtractError as error:
+        how = (f"devices of {args.schematic[0]} with the wiring capacitance of {args.gds} by Magic"
+               f" and the drawn resistance of its RF paths, made by layout/extract.py")
+        text, farads = build(args.cell, schematic, spice_text, ext_text, how, windings, drawn)
+    except (ExtractError, resistance.ResistanceError) as error:
         print(f"extract.py: {args.cell}: {error}", file=sys.stderr)
         out.unlink(missing_ok=True)
+        links.unlink(missing_ok=True)
         return 1
     out.write_text(text)
+    if drawn.links:
+        links.write_text(resistance.links_text(drawn.links, args.gds))
     print(f"{out}: {farads * 1e15:.4g} fF of wiring")
     for name, (to_vss, total) in wiring_by_class(text, port_aliases(args.schematic, args.cell)).items():
         print(f"    {name:<14} {to_vss * 1e15:8.2f} fF to vss {total * 1e15:8.2f} fF in all")
+    print(f"    drawn resistance of the RF paths{', links in ' + str(links) if drawn.links else ''}")
+    for line in drawn.report:
+        print(f"    {line}")
     return 0
 
 

@@ -7,8 +7,9 @@ LEAF_SCHEMATICS := $(wildcard cells/pad*.spice cells/ind*.spice)
 
 .PHONY: extracted
 
-extracted: $(EXTRACTED_CELLS:%=build/extracted/%.spice)
+extracted: $(EXTRACTED_CELLS:%=build/extracted/%.spice) build/extracted/core.links
 
-# The core's schematic instantiates the pads and inductors, so every cell reads them too.
-build/extracted/%.spice: build/gds/%.gds cells/%.spice $(LEAF_SCHEMATICS) layout/extract.py
-	$(PYTHON) layout/extract.py $* --gds $< --schematic cells/$*.spice $(filter-out cells/$*.spice,$(LEAF_SCHEMATICS)) --out $@
+# The core's schematic instantiates the pads and inductors, so every cell reads
+# them too. A cell that places other drawn cells gets its links file as well.
+build/extracted/%.spice build/extracted/%.links: build/gds/%.gds cells/%.spice $(LEAF_SCHEMATICS) layout/extract.py layout/resistance.py
+	$(PYTHON) layout/extract.py $* --gds $< --schematic cells/$*.spice $(filter-out cells/$*.spice,$(LEAF_SCHEMATICS)) --out build/extracted/$*.spice

@@ -380,3 +380,67 @@ def test_layout_without_inductor_is_read_as_it_is(tmp_path):
     layout.write(str(tmp_path / "top.gds"))
     assert extract.split_windings(tmp_path / "top.gds", tmp_path / "cut.gds", "top") == (tmp_path / "top.gds", [])
     assert not (tmp_path / "cut.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# Drawn resistance of the RF nets
+# ----------------------------------------------------------------------------
+
+def drawn_pad():
+    """A pad's schematic and its RF nets split at the switch plates, the
+    series resistor's heads and the shunt switches' sources."""
+    import numpy as np
+    netlist = extract.read_schematic([CASES / "extract_pad.spice"], "pad")
+    resistance = extract.resistance
+
+    def star(names, ohms):
+        # first terminal joined to each other one
+        matrix = np.zeros((len(names), len(names)))
+        for row, value in enumerate(ohms, start=1):
+            matrix[0, 0] += 1 / value
+            matrix[row, row] += 1 / value
+            matrix[0, row] = matrix[row, 0] = -1 / value
+        return resistance.Reduced({name: row for row, name in enumerate(names)}, matrix)
+
+    networks = {"a": star(["a", "a__sw", "a__rs"], [0.2, 3.0]), "b": star(["b", "b__sw", "b__rs"], [0.25, 3.5]),
+                "vss": star(["vss", "vss__xmpa", "vss__xmpb"], [30.0, 35.0])}
+    placed = resistance.Placed("pad", "", None, None, {"a": "a", "b": "b", "en": "en", "vdd": "vdd", "vss": "vss"})
+    shunts = resistance.Cell.shunts(netlist.devices, "")
+    site = resistance.Site(placed, ends={"a": ("a__sw", []), "b": ("b__sw", [])},
+                           heads={"a": ("a__rs", []), "b": ("b__rs", [])}, series="xrs",
+                           sources={device.name: (index, f"vss__{device.name}", []) for device, index, _ in shunts})
+    splits, resistors = resistance.split_nets(networks)
+    nodes = resistance.assign(netlist.devices, [site], networks)
+    return netlist, resistance.Drawn(nodes, splits, resistors, [], [])
+
+
+WIRING = {("a", "vss"): 2e-15, ("a", "b"): 4e-15, ("ma", "vss"): 1e-15, ("en", "vdd"): 6e-15}
+
+
+def test_resistors_keep_the_wiring_readable():
+    netlist, drawn = drawn_pad()
+    text = extract.netlist_text("pad", netlist, WIRING, "test", drawn)
+    plain = extract.netlist_text("pad", netlist, WIRING, "test")
+    split, whole = classes(text), classes(plain)
+    assert split.keys() == whole.keys()
+    assert all(split[name] == pytest.approx(whole[name], rel=1e-5) for name in whole)
+    assert split["line"] == pytest.approx((2.0, 6.0), rel=1e-5)
+    assert sum(capacitors(text).values()) == pytest.approx(13e-15, rel=1e-5)
+    assert capacitors(text)[("a__sw", "vss__xmpa")] == pytest.approx(2e-15 / 9, rel=1e-5)
+    lines = text.splitlines()
+    resistors = [line.split() for line in lines if line.startswith("RW")]
+    assert [words[3] for words in resistors if sorted(words[1:3]) == ["vss", "vss__xmpb"]] == ["35"]
+    assert max(n for n, line in enumerate(lines) if line.startswith("CW")) < lines.index(
+        "* drawn resistance of the RF current paths, computed by layout/extract.py from the GDS")
+
+
+def test_shunt_sources_leave_vss_and_other_devices_stay():
+    netlist, drawn = drawn_pad()
+    devices = {line.split()[0]: line.split()[1:5] for line in
+               extract.netlist_text("pad", netlist, WIRING, "test", drawn).splitlines() if line.startswith("X")}
+    assert devices["XMPA"] == ["ma", "en", "vss__xmpa", "vss"]
+    assert devices["XMPB"] == ["vss__xmpb", "en", "mb", "vss"]
+    assert devices["XMNE"] == ["enb", "en", "vss", "vss"]
+    assert devices["XRS"][:3] == ["a__rs", "b__rs", "vss"]
+    assert devices["XMS"][:3] == ["a__sw", "enb", "b__sw"]
+    assert devices["XRA"][:3] == ["a__sw", "ma", "vss"]
