@@ -338,9 +338,9 @@ UNIT_Y         = 2.6
 TRACK_PITCH    = 0.65
 # source bus above the shunt switch and the via farm beside it
 BUS_HEIGHT     = 1.15   # Metal2 keeps 0.24 um from the trimmed arm's a rail
-FARM_BOTTOM    = -1.5
+FARM_BOTTOM    = -1.0   # 0.9 um clear of the gp track
 FARM_GAP       = 5.0    # arm to isolbox, beyond the first drawing's 3.3 um
-FARM_WIDTH     = 1.5 + FARM_GAP
+FARM_WIDTH     = 1.0 + FARM_GAP   # 0.75 um clear of the gs drop
 # units of each branch, series (s) or parallel (p), LSB first
 BRANCHES = [("s", 4), ("s", 2), ("s", 1), ("p", 2), ("p", 4)]
 # left edge of each trim switch and of the shunt switch in the arm
@@ -370,29 +370,39 @@ def arm_rail(main, trims=False):
     return RES_Y + max(UNIT_L, main[1]) + 1.3
 
 
-def source_farm(drawing, cell, device, vss_x):
-    """Source bus of the shunt switch on Metal1 and Metal2, and the via farm
-    beside it from Metal1 to TopMetal1. Returns the farm's box."""
+def source_farm(drawing, cell, device, vss_x, farm_top=None):
+    """Source bus of the shunt switch on Metal1 and Metal2, the via farm
+    beside it from Metal1 to TopMetal1, and Via2 up over the switch itself.
+    Returns the farm's box."""
     bottom = device["top"] - 0.35
     top = bottom + BUS_HEIGHT
     left, right = vss_x - 0.15, vss_x - 0.15 + FARM_WIDTH
-    start = device["even"][0] - 0.08
+    start = device["even"][0] - 0.2
     for metal in ("Metal1", "Metal2"):
         drawing.rect(cell, metal, start, bottom, left + 0.3, top)
+    for x in device["even"]:
+        drawing.rect(cell, "Metal1", x - 0.2, device["top"] - 0.7, x + 0.2, bottom + 0.05)
     span = left - 0.4 - start
     drawing.via(cell, (start + left - 0.4) / 2, (bottom + top) / 2, "Metal1", "Metal2",
                 rows_between(span, 0.41, 0.19, 0.05), rows_between(BUS_HEIGHT, 0.41, 0.19, 0.05))
+    top = max(top, farm_top or top)
 
+    # Via1 beside the switch, Via2 up over the switch and the farm. Metal2
+    # stays clear of the gate contact below the switch.
     # Via1 to Via4 are 9 ohm a cut, so each level gets a few hundred cuts.
-    # The stack's plates stand 0.25 um beyond its Via1 array.
+    # The stacks' plates stand 0.25 um beyond their Via1 to Via4 arrays.
     height = top - FARM_BOTTOM
-    columns = rows_between(FARM_WIDTH, 0.41, 0.19, 0.30)
-    rows = rows_between(height, 0.41, 0.19, 0.30)
-    top1 = (rows_between(FARM_WIDTH, 0.84, 0.42, 0.45), rows_between(height, 0.84, 0.42, 0.65))
-    drawing.via(cell, (left + right) / 2, (FARM_BOTTOM + top) / 2, "Metal1", "TopMetal1", columns, rows, top1)
+    drawing.via(cell, (left + right) / 2, (FARM_BOTTOM + top) / 2, "Metal1", "Metal2",
+                rows_between(FARM_WIDTH, 0.41, 0.19, 0.30), rows_between(height, 0.41, 0.19, 0.30))
     for metal in ("Metal1", "Metal2"):
         drawing.rect(cell, metal, left, FARM_BOTTOM, right, top)
-    return (left, FARM_BOTTOM, right, top)
+    over = (start, 0.1, right, top)
+    drawing.rect(cell, "Metal2", *over)
+    width, height = over[2] - over[0], over[3] - over[1]
+    drawing.via(cell, (over[0] + over[2]) / 2, (over[1] + over[3]) / 2, "Metal2", "TopMetal1",
+                rows_between(width, 0.41, 0.19, 0.30), rows_between(height, 0.41, 0.19, 0.30),
+                (rows_between(width, 0.84, 0.42, 0.45), rows_between(height, 0.84, 0.42, 0.65)))
+    return (start, FARM_BOTTOM, right, top)
 
 
 def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
@@ -444,8 +454,10 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
         shunt_x = xs[-1] + 1.7
         main_x = shunt_x + 1.7
     else:
-        shunt_x = 1.0
-        main_x = shunt_x + shunt[1] * MOS_PITCH + MOS_EDGE + 0.8
+        # main resistor at the left, so that the source side of the switch
+        # is free for the farm
+        main_x = 1.0
+        shunt_x = main_x + main[0] + 0.8
     main_low, main_high = resistor(main_x, *main)
     a_heads.append(main_high)
 
@@ -483,14 +495,15 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
             gates.append((f"g{index}", device["gate"]))
     device = mos(drawing, cell, "nmos", shunt[0], shunt[1], shunt_x, 0.0)
     gates.append(("gp", device["gate"]))
-    ma_left = TRIM_X[0] if trims else device["odd"][0]
-    ma_right = max(device["odd"][-1] + 0.08, main_low[0] + 0.2)
+    # The ma drop runs on Metal3 beside the switch, so that the farm can
+    # stand over it.
+    drop_x = min(main_low[0], shunt_x - 1.05)
+    ma_left = TRIM_X[0] if trims else drop_x - 0.2
+    ma_right = device["odd"][-1] + 0.08
     drawing.rect(cell, "Metal1", ma_left, device["bottom"] - 0.2, ma_right, device["bottom"] + 0.2)
-
-    # The ma drop runs on Metal3, so that Metal2 is free for the source bus.
     via_chain(drawing, cell, main_low[0], main_low[1], "Metal1", "Metal3")
-    via_chain(drawing, cell, main_low[0], device["bottom"], "Metal1", "Metal3")
-    drawing.wire(cell, "Metal3", 0.3, [main_low, (main_low[0], device["bottom"])])
+    via_chain(drawing, cell, drop_x, device["bottom"], "Metal1", "Metal3")
+    drawing.wire(cell, "Metal3", 0.3, [main_low, (drop_x, main_low[1]), (drop_x, device["bottom"])])
 
     # shunt switch source to the vss tie below the tracks
     vss_x = max(device["right"], main_x + main[0]) + 0.6
@@ -500,7 +513,7 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
         join([(dummies[1], UNIT_Y - 0.28), (dummies[1], device["top"]), (device["even"][0], device["top"])])
     drawing.rect(cell, "Metal1", device["even"][-1] - 0.08, device["top"] - 0.2, vss_x + 0.15, device["top"] + 0.2)
     join([(vss_x, device["top"]), (vss_x, tie_y)])
-    farm = source_farm(drawing, cell, device, vss_x)
+    farm = source_farm(drawing, cell, device, vss_x, None if trims else RES_Y + 1.5)
     tap(drawing, cell, 0.0, tie_y - 0.6, vss_x + 0.4, tie_y)
     if drop > 0:
         # Second tie under the switches, since LU.b allows 20 um to a tie at most.
@@ -514,7 +527,7 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
         drawing.wire(cell, "Metal2", 0.3, [(gx, gy), (gx, ty)])
         via_chain(drawing, cell, gx, ty, "Metal2", "Metal3")
     info = {"rail": rail, "rail_end": right_edge, "width": vss_x + 0.6, "tie": tie_y - 0.3,
-            "gates": [(net, gx) for net, (gx, _) in gates], "farm": farm}
+            "gates": [(net, gx) for net, (gx, _) in gates], "farm": farm, "riser": right_edge - 0.4}
 
     # low-pass capacitor above the arm
     # The bottom plate drops to the main resistor's ma head, so that its
@@ -546,10 +559,10 @@ VSS_Y        = -142.0
 VDD_Y        = -143.2
 INPUT_Y      = -144.6
 GATE_L       = 40.0
-SERIES_STRAP = 4.28     # outer edge of a series strap from the centre
-SERIES_BLOCK = 9.0      # top of the TopVia2 block above the line
-RAIL_TOP     = -32.0    # vss return on TopMetal1 and TopMetal2, every pad
-RAIL_BOTTOM  = -52.0
+SERIES_STRAP = 6.28     # outer edge of a series strap from the centre
+HEAD_REACH   = 3.0      # series rppd head's Metal1 out under its strap
+RAIL_TOP     = -38.0    # vss return on TopMetal1 and TopMetal2, every pad, below the trimmed arms' ties
+RAIL_BOTTOM  = -58.0
 
 PADS = {
     # series (w, l), switch (w, ng), isolbox l, arm (w, l), shunt (w, ng), trimmed, cmim side
@@ -583,15 +596,22 @@ def series_resistor(drawing, cell, centre, width, length, bottom):
     rows = rows_between(width, 0.41, 0.19, 0.05)
     middle = bottom + width / 2
     for side, head in zip((-1, 1), heads):
-        drawing.via(cell, head, middle, "Metal1", "Metal5", 1, rows)
         inner, outer = centre + side * 1.28, centre + side * SERIES_STRAP
+
+        # The head's Metal1 reaches out under the strap, so that the climb to
+        # Metal5 takes several columns of 9 ohm cuts.
+        reach = head + side * HEAD_REACH
+        drawing.rect(cell, "Metal1", min(head, reach) - 0.1, bottom, max(head, reach) + 0.1, bottom + width)
+        columns = rows_between(HEAD_REACH + 0.2, 0.41, 0.19, 0.30)
+        drawing.via(cell, (head + reach) / 2, middle, "Metal1", "Metal5", columns, rows)
         drawing.rect(cell, "Metal5", head, bottom, outer, bottom + width)
         drawing.rect(cell, "TopMetal1", inner, -LINE_HALF, outer, bottom + width)
         top1 = rows_between(width, 0.84, 0.42, 0.42)
-        drawing.via(cell, (inner + outer) / 2, middle, "Metal5", "TopMetal1", 1, 1, (1, top1))
+        columns = rows_between(abs(outer - inner), 0.84, 0.42, 0.45)
+        drawing.via(cell, (inner + outer) / 2, middle, "Metal5", "TopMetal1", 1, 1, (columns, top1))
 
-        # TopVia2 block where the strap crosses the line, 1.1 ohm a cut
-        block = min(width + bottom, SERIES_BLOCK)
+        # TopMetal2 over the whole strap, 1.1 ohm a TopVia2 cut
+        block = width + bottom
         columns = rows_between(abs(outer - inner), 1.96, 0.90, 0.50)
         top2 = rows_between(block + LINE_HALF, 1.96, 0.90, 0.50)
         drawing.rect(cell, "TopMetal2", inner, -LINE_HALF, outer, block)
@@ -657,7 +677,7 @@ def pad_cell(drawing, name):
             via_chain(drawing, cell, start, rail_y, "Metal2", "Metal3")
             drawing.wire(cell, "Metal3", 0.3, [(start, rail_y), (bus, rail_y)])
     else:
-        for x in (MARGIN + arm_width / 2, width - MARGIN - arm_width / 2):
+        for x in (MARGIN + arm_info["riser"], width - MARGIN - arm_info["riser"]):
             drawing.wire(cell, "Metal2", 0.62, [(x, rail_y), (x, 0.0)])
             drawing.via(cell, x, 0.0, "Metal2", "TopMetal2", 2, 2)
 

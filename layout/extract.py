@@ -454,10 +454,14 @@ def device_line(device, drawn):
 
 
 def split_wiring(totals, splits):
-    """{(node, node): farads}, a split net's share going equally to each of its nodes."""
+    """{(node, node): farads}, a split net's share going equally to each of its nodes.
+
+    The return's capacitance stays on the vss port, because its split nodes
+    sit within an ohm of it and would otherwise multiply every CW line."""
     found = defaultdict(float)
     for (a, b), farads in totals.items():
-        left, right = splits.get(a, [a]), splits.get(b, [b])
+        left = [a] if a == "vss" else splits.get(a, [a])
+        right = [b] if b == "vss" else splits.get(b, [b])
         for node_a in left:
             for node_b in right:
                 found[tuple(sorted((node_a, node_b)))] += farads / (len(left) * len(right))

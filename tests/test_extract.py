@@ -426,7 +426,8 @@ def test_resistors_keep_the_wiring_readable():
     assert all(split[name] == pytest.approx(whole[name], rel=1e-5) for name in whole)
     assert split["line"] == pytest.approx((2.0, 6.0), rel=1e-5)
     assert sum(capacitors(text).values()) == pytest.approx(13e-15, rel=1e-5)
-    assert capacitors(text)[("a__sw", "vss__xmpa")] == pytest.approx(2e-15 / 9, rel=1e-5)
+    assert capacitors(text)[("a__sw", "vss")] == pytest.approx(2e-15 / 3, rel=1e-5)
+    assert not [pair for pair in capacitors(text) if any(node.startswith("vss__") for node in pair)]
     lines = text.splitlines()
     resistors = [line.split() for line in lines if line.startswith("RW")]
     assert [words[3] for words in resistors if sorted(words[1:3]) == ["vss", "vss__xmpb"]] == ["35"]
