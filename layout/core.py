@@ -2,6 +2,7 @@
 # core.py  Drawn attenuator core from the SG13G2 PCells
 # ============================================================================
 
+import math
 import os
 import sys
 
@@ -339,8 +340,9 @@ TRACK_PITCH    = 0.65
 # source bus above the shunt switch and the via farm beside it
 BUS_HEIGHT     = 1.15   # Metal2 keeps 0.24 um from the trimmed arm's a rail
 FARM_BOTTOM    = -1.0   # 0.9 um clear of the gp track
-FARM_GAP       = 5.0    # arm to isolbox, beyond the first drawing's 3.3 um
-FARM_WIDTH     = 1.0 + FARM_GAP   # 0.75 um clear of the gs drop
+# arm to isolbox beyond the first drawing's 3.3 um, trimmed and small pads
+FARM_GAP       = {True: 5.0, False: 5.0}
+SMALL_FARM_TOP = 10.0   # Metal2 0.38 um below the small arm's rail, which carries the line
 # units of each branch, series (s) or parallel (p), LSB first
 BRANCHES = [("s", 4), ("s", 2), ("s", 1), ("p", 2), ("p", 4)]
 # left edge of each trim switch and of the shunt switch in the arm
@@ -370,13 +372,15 @@ def arm_rail(main, trims=False):
     return RES_Y + max(UNIT_L, main[1]) + 1.3
 
 
-def source_farm(drawing, cell, device, vss_x, farm_top=None):
+def source_farm(drawing, cell, device, vss_x, farm_top, gap):
     """Source bus of the shunt switch on Metal1 and Metal2, the via farm
     beside it from Metal1 to TopMetal1, and Via2 up over the switch itself.
     Returns the farm's box."""
     bottom = device["top"] - 0.35
     top = bottom + BUS_HEIGHT
-    left, right = vss_x - 0.15, vss_x - 0.15 + FARM_WIDTH
+    # 0.75 um clear of the gs drop at the hole
+    farm_width = 1.0 + gap
+    left, right = vss_x - 0.15, vss_x - 0.15 + farm_width
     start = device["even"][0] - 0.2
     for metal in ("Metal1", "Metal2"):
         drawing.rect(cell, metal, start, bottom, left + 0.3, top)
@@ -393,7 +397,7 @@ def source_farm(drawing, cell, device, vss_x, farm_top=None):
     # The stacks' plates stand 0.25 um beyond their Via1 to Via4 arrays.
     height = top - FARM_BOTTOM
     drawing.via(cell, (left + right) / 2, (FARM_BOTTOM + top) / 2, "Metal1", "Metal2",
-                rows_between(FARM_WIDTH, 0.41, 0.19, 0.30), rows_between(height, 0.41, 0.19, 0.30))
+                rows_between(farm_width, 0.41, 0.19, 0.30), rows_between(height, 0.41, 0.19, 0.30))
     for metal in ("Metal1", "Metal2"):
         drawing.rect(cell, metal, left, FARM_BOTTOM, right, top)
     over = (start, 0.1, right, top)
@@ -513,7 +517,7 @@ def arm_cell(drawing, name, main, shunt, trims, drop=0.0, capacitor=None):
         join([(dummies[1], UNIT_Y - 0.28), (dummies[1], device["top"]), (device["even"][0], device["top"])])
     drawing.rect(cell, "Metal1", device["even"][-1] - 0.08, device["top"] - 0.2, vss_x + 0.15, device["top"] + 0.2)
     join([(vss_x, device["top"]), (vss_x, tie_y)])
-    farm = source_farm(drawing, cell, device, vss_x, None if trims else RES_Y + 1.5)
+    farm = source_farm(drawing, cell, device, vss_x, None if trims else SMALL_FARM_TOP, FARM_GAP[trims])
     tap(drawing, cell, 0.0, tie_y - 0.6, vss_x + 0.4, tie_y)
     if drop > 0:
         # Second tie under the switches, since LU.b allows 20 um to a tie at most.
@@ -559,8 +563,13 @@ VSS_Y        = -142.0
 VDD_Y        = -143.2
 INPUT_Y      = -144.6
 GATE_L       = 40.0
-SERIES_STRAP = 6.28     # outer edge of a series strap from the centre
-HEAD_REACH   = 3.0      # series rppd head's Metal1 out under its strap
+HEAD_CUTS    = 100      # via cuts a level at each series rppd head
+
+
+def series_strap(width):
+    """Outer edge of a series strap from the centre. A narrow resistor's
+    strap is wide enough for two columns of TopVia2."""
+    return 6.28 if width < 20 else 4.28
 RAIL_TOP     = -38.0    # vss return on TopMetal1 and TopMetal2, every pad, below the trimmed arms' ties
 RAIL_BOTTOM  = -58.0
 
@@ -573,6 +582,20 @@ PADS = {
     "pad4":    ((8.0, 0.52),  (180.0, 36), 30.0, (2.0, 1.78), (20.0, 5),  True,  8.8),
     "pad8":    ((6.0, 1.0),   (150.0, 30), 26.0, (2.0, 0.58), (36.0, 9),  True,  8.8),
 }
+
+
+def line_stack(drawing, cell, x1, x2, cuts_from, cuts_to, keep_clear=()):
+    """TopMetal1 under the line across x1..x2, joined by one row of TopVia2
+    across cuts_from..cuts_to, which stays 2 um from each point of
+    keep_clear (via stacks of their own)."""
+    drawing.rect(cell, "TopMetal1", x1, -LINE_HALF, x2, LINE_HALF)
+    spans = [(cuts_from, cuts_to)]
+    for point in sorted(keep_clear):
+        spans = [piece for low, high in spans
+                 for piece in ((low, min(high, point - 2.0)), (max(low, point + 2.0), high)) if piece[1] - piece[0] > 1.0]
+    for low, high in spans:
+        columns = rows_between(high - low, 1.96, 0.90, 0.0)
+        drawing.via(cell, (low + high) / 2, 0.0, "TopMetal1", "TopMetal2", 1, 1, (1, 1), (columns, 1))
 
 
 def return_rail(drawing, cell, x1, x2):
@@ -595,14 +618,16 @@ def series_resistor(drawing, cell, centre, width, length, bottom):
     heads = (centre - length / 2 - 0.28, centre + length / 2 + 0.28)
     rows = rows_between(width, 0.41, 0.19, 0.05)
     middle = bottom + width / 2
+    strap = series_strap(width)
     for side, head in zip((-1, 1), heads):
-        inner, outer = centre + side * 1.28, centre + side * SERIES_STRAP
+        inner, outer = centre + side * 1.28, centre + side * strap
 
-        # The head's Metal1 reaches out under the strap, so that the climb to
-        # Metal5 takes several columns of 9 ohm cuts.
-        reach = head + side * HEAD_REACH
-        drawing.rect(cell, "Metal1", min(head, reach) - 0.1, bottom, max(head, reach) + 0.1, bottom + width)
-        columns = rows_between(HEAD_REACH + 0.2, 0.41, 0.19, 0.30)
+        # A narrow head's Metal1 reaches out under the strap, so that the
+        # climb to Metal5 takes about HEAD_CUTS cuts of 9 ohm a level. A wide
+        # head has them in one column and keeps its line capacitance.
+        columns = min(8, max(1, math.ceil(HEAD_CUTS / rows)))
+        reach = head + side * (columns - 1) * 0.41
+        drawing.rect(cell, "Metal1", min(head, reach) - 0.15, bottom, max(head, reach) + 0.15, bottom + width)
         drawing.via(cell, (head + reach) / 2, middle, "Metal1", "Metal5", columns, rows)
         drawing.rect(cell, "Metal5", head, bottom, outer, bottom + width)
         drawing.rect(cell, "TopMetal1", inner, -LINE_HALF, outer, bottom + width)
@@ -645,8 +670,8 @@ def pad_cell(drawing, name):
     arm_width = arm_info["width"]
 
     # switch column, the hole's origin at (hole_x, hole_y)
-    hole_x = MARGIN + arm_width + 3.3 + FARM_GAP
-    width = hole_x + HOLE + 3.3 + FARM_GAP + arm_width + MARGIN
+    hole_x = MARGIN + arm_width + 3.3 + FARM_GAP[trims]
+    width = hole_x + HOLE + 3.3 + FARM_GAP[trims] + arm_width + MARGIN
     drawing.put(cell, sw, hole_x, hole_y)
     drawing.put(cell, arm, MARGIN, arm_y)
     drawing.put(cell, arm, width - MARGIN, arm_y, rotation=180, mirror=True)
@@ -665,6 +690,11 @@ def pad_cell(drawing, name):
         drawing.rect(cell, "TopMetal1", b_plate, stack - 1.0, width - end, stack + 1.0)
     drawing.rect(cell, "TopMetal2", 0.0, -LINE_HALF, a_plate + 1.0, LINE_HALF)
     drawing.rect(cell, "TopMetal2", b_plate - 1.0, -LINE_HALF, width, LINE_HALF)
+    centre = hole_x + HOLE / 2
+    strap = series_strap(series[0])
+    risers = [] if trims else [MARGIN + arm_info["riser"], width - MARGIN - arm_info["riser"]]
+    line_stack(drawing, cell, 0.0, centre - 1.28, 0.6, centre - strap - 0.7, risers)
+    line_stack(drawing, cell, centre + 1.28, width, centre + strap + 0.7, width - 0.6, risers)
     drawing.port(cell, "TopMetal2", "a", 0.0, -LINE_HALF, 1.0, LINE_HALF)
     drawing.port(cell, "TopMetal2", "b", width - 1.0, -LINE_HALF, width, LINE_HALF)
     series_resistor(drawing, cell, hole_x + HOLE / 2, series[0], series[1], LINE_HALF + 0.5)
@@ -968,6 +998,7 @@ def merged_spans(spans):
 def bridge(drawing, cell, x1, x2):
     """Line and both rails across a gap between two cells."""
     drawing.rect(cell, "TopMetal2", x1, -LINE_HALF, x2, LINE_HALF)
+    line_stack(drawing, cell, x1, x2, x1 + 0.6, x2 - 0.6)
     drawing.rect(cell, "Metal1", x1, VSS_Y - 0.3, x2, VSS_Y + 0.3)
     drawing.rect(cell, "Metal1", x1, VDD_Y - 0.3, x2, VDD_Y + 0.3)
 
