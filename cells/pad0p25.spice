@@ -15,7 +15,7 @@ XRGS   enb  gs   vss rppd w=0.5u l=40u b=0   ; 21 k, series gate follows the lin
 XRGP   enn  gp   vss rppd w=0.5u l=40u b=0   ; 21 k, shunt gates
 
 * ---- Series arm --------------------------------------------------------------
-XRS    a    b    vss rppd w=80u l=0.55u b=0   ; 2.7 ohm Pi series
+XRS    a    b    vss rppd w=100u l=0.5u b=0   ; 2.0 ohm, 2.7 ohm Pi series with its two drawn straps
 XMS    a    gs   b   pw  sg13_lv_nmos w=20u l=0.13u ng=4   ; 35 ohm on
 XISO   pw   dnw  vss isolbox w=12u l=8u   ; floating wells, a third of a bulk body
 XRPW   pw   vss  vss rppd w=0.5u l=100u b=0

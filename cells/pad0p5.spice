@@ -15,7 +15,7 @@ XRGS   enb  gs   vss rppd w=0.5u l=40u b=0   ; 21 k, series gate follows the lin
 XRGP   enn  gp   vss rppd w=0.5u l=40u b=0   ; 21 k, shunt gates
 
 * ---- Series arm --------------------------------------------------------------
-XRS    a    b    vss rppd w=50u l=0.67u b=0   ; 4.9 ohm Pi series
+XRS    a    b    vss rppd w=50u l=0.5u b=0    ; 4.0 ohm, 4.9 ohm Pi series with its two drawn straps
 XMS    a    gs   b   pw  sg13_lv_nmos w=30u l=0.13u ng=6   ; 24 ohm on
 XISO   pw   dnw  vss isolbox w=12u l=9.2u   ; floating wells, a third of a bulk body
 XRPW   pw   vss  vss rppd w=0.5u l=100u b=0

@@ -15,7 +15,7 @@ XRGS   enb  gs   vss rppd w=0.5u l=40u b=0   ; 21 k, series gate follows the lin
 XRGP   enn  gp   vss rppd w=0.5u l=40u b=0   ; 21 k, shunt gates
 
 * ---- Series arm --------------------------------------------------------------
-XRS    a    b    vss rppd w=30u l=0.68u b=0   ; 8.3 ohm Pi series
+XRS    a    b    vss rppd w=30u l=0.53u b=0   ; 6.9 ohm, 8.3 ohm Pi series with its two drawn straps
 XMS    a    gs   b   pw  sg13_lv_nmos w=54u l=0.13u ng=12   ; 13 ohm on
 XISO   pw   dnw  vss isolbox w=12u l=13.4u   ; floating wells, a third of a bulk body
 XRPW   pw   vss  vss rppd w=0.5u l=100u b=0

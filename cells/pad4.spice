@@ -41,7 +41,7 @@ XRG3   tn3  g3   vss rppd w=0.5u l=40u b=0
 XRG4   tn4  g4   vss rppd w=0.5u l=40u b=0
 
 * ---- Series arm --------------------------------------------------------------
-XRS    a    b    vss rppd w=8u   l=0.52u b=0   ; 26 ohm Pi series
+XRS    a    b    vss rppd w=8.45u l=0.5u b=0   ; 23.7 ohm, 26 ohm Pi series with its two drawn straps
 XMS    a    gs   b   pw  sg13_lv_nmos w=180u l=0.13u ng=36   ; 4 ohm on, 5 um fingers
 XISO   pw   dnw  vss isolbox w=12u l=30u                     ; p-well under XMS
 XRPW   pw   vss  vss rppd w=0.5u l=100u b=0                  ; 52 k, p-well floats at RF

@@ -41,7 +41,7 @@ XRG3   tn3  g3   vss rppd w=0.5u l=40u b=0
 XRG4   tn4  g4   vss rppd w=0.5u l=40u b=0
 
 * ---- Series arm --------------------------------------------------------------
-XRS    a    b    vss rppd w=6u   l=1.0u  b=0   ; 55 ohm Pi series
+XRS    a    b    vss rppd w=6u   l=0.95u b=0   ; 52.8 ohm, 55 ohm Pi series with its two drawn straps
 XMS    a    gs   b   pw  sg13_lv_nmos w=150u l=0.13u ng=30   ; 4 ohm on, 5 um fingers
 XISO   pw   dnw  vss isolbox w=12u l=26u                     ; p-well under XMS
 XRPW   pw   vss  vss rppd w=0.5u l=100u b=0                  ; 52 k, p-well floats at RF

@@ -341,7 +341,7 @@ TRACK_PITCH    = 0.65
 BUS_HEIGHT     = 1.15   # Metal2 keeps 0.24 um from the trimmed arm's a rail
 FARM_BOTTOM    = -1.0   # 0.9 um clear of the gp track
 # arm to isolbox beyond the first drawing's 3.3 um, trimmed and small pads
-FARM_GAP       = {True: 5.0, False: 5.0}
+FARM_GAP       = {True: 3.0, False: 5.0}
 SMALL_FARM_TOP = 10.0   # Metal2 0.38 um below the small arm's rail, which carries the line
 # units of each branch, series (s) or parallel (p), LSB first
 BRANCHES = [("s", 4), ("s", 2), ("s", 1), ("p", 2), ("p", 4)]
@@ -563,39 +563,20 @@ VSS_Y        = -142.0
 VDD_Y        = -143.2
 INPUT_Y      = -144.6
 GATE_L       = 40.0
-HEAD_CUTS    = 100      # via cuts a level at each series rppd head
-
-
-def series_strap(width):
-    """Outer edge of a series strap from the centre. A narrow resistor's
-    strap is wide enough for two columns of TopVia2."""
-    return 6.28 if width < 20 else 4.28
+SERIES_STRAP = 4.28     # outer edge of a series strap from the centre
+HEAD_CUTS    = 50       # via cuts a level at each series rppd head
 RAIL_TOP     = -38.0    # vss return on TopMetal1 and TopMetal2, every pad, below the trimmed arms' ties
 RAIL_BOTTOM  = -58.0
 
 PADS = {
     # series (w, l), switch (w, ng), isolbox l, arm (w, l), shunt (w, ng), trimmed, cmim side
-    "pad0p25": ((80.0, 0.55), (20.0, 4),   8.0,  (0.5, 2.67), (2.0, 1),   False, None),
-    "pad0p5":  ((50.0, 0.67), (30.0, 6),   9.2,  (0.5, 1.38), (4.0, 1),   False, None),
-    "pad1":    ((30.0, 0.68), (54.0, 12),  13.4, (1.0, 1.74), (8.0, 2),   False, None),
-    "pad2":    ((16.0, 0.59), (100.0, 20), 19.0, (1.0, 0.92), (13.0, 4),  False, None),
-    "pad4":    ((8.0, 0.52),  (180.0, 36), 30.0, (2.0, 1.78), (20.0, 5),  True,  8.8),
-    "pad8":    ((6.0, 1.0),   (150.0, 30), 26.0, (2.0, 0.58), (36.0, 9),  True,  8.8),
+    "pad0p25": ((100.0, 0.5), (20.0, 4),   8.0,  (0.5, 2.67), (2.0, 1),   False, None),
+    "pad0p5":  ((50.0, 0.5),  (30.0, 6),   9.2,  (0.5, 1.38), (4.0, 1),   False, None),
+    "pad1":    ((30.0, 0.53), (54.0, 12),  13.4, (1.0, 1.74), (8.0, 2),   False, None),
+    "pad2":    ((16.0, 0.5),  (100.0, 20), 19.0, (1.0, 0.92), (13.0, 4),  False, None),
+    "pad4":    ((8.45, 0.5),  (180.0, 36), 30.0, (2.0, 1.78), (20.0, 5),  True,  8.8),
+    "pad8":    ((6.0, 0.95),  (150.0, 30), 26.0, (2.0, 0.58), (36.0, 9),  True,  8.8),
 }
-
-
-def line_stack(drawing, cell, x1, x2, cuts_from, cuts_to, keep_clear=()):
-    """TopMetal1 under the line across x1..x2, joined by one row of TopVia2
-    across cuts_from..cuts_to, which stays 2 um from each point of
-    keep_clear (via stacks of their own)."""
-    drawing.rect(cell, "TopMetal1", x1, -LINE_HALF, x2, LINE_HALF)
-    spans = [(cuts_from, cuts_to)]
-    for point in sorted(keep_clear):
-        spans = [piece for low, high in spans
-                 for piece in ((low, min(high, point - 2.0)), (max(low, point + 2.0), high)) if piece[1] - piece[0] > 1.0]
-    for low, high in spans:
-        columns = rows_between(high - low, 1.96, 0.90, 0.0)
-        drawing.via(cell, (low + high) / 2, 0.0, "TopMetal1", "TopMetal2", 1, 1, (1, 1), (columns, 1))
 
 
 def return_rail(drawing, cell, x1, x2):
@@ -618,9 +599,8 @@ def series_resistor(drawing, cell, centre, width, length, bottom):
     heads = (centre - length / 2 - 0.28, centre + length / 2 + 0.28)
     rows = rows_between(width, 0.41, 0.19, 0.05)
     middle = bottom + width / 2
-    strap = series_strap(width)
     for side, head in zip((-1, 1), heads):
-        inner, outer = centre + side * 1.28, centre + side * strap
+        inner, outer = centre + side * 1.28, centre + side * SERIES_STRAP
 
         # A narrow head's Metal1 reaches out under the strap, so that the
         # climb to Metal5 takes about HEAD_CUTS cuts of 9 ohm a level. A wide
@@ -690,11 +670,6 @@ def pad_cell(drawing, name):
         drawing.rect(cell, "TopMetal1", b_plate, stack - 1.0, width - end, stack + 1.0)
     drawing.rect(cell, "TopMetal2", 0.0, -LINE_HALF, a_plate + 1.0, LINE_HALF)
     drawing.rect(cell, "TopMetal2", b_plate - 1.0, -LINE_HALF, width, LINE_HALF)
-    centre = hole_x + HOLE / 2
-    strap = series_strap(series[0])
-    risers = [] if trims else [MARGIN + arm_info["riser"], width - MARGIN - arm_info["riser"]]
-    line_stack(drawing, cell, 0.0, centre - 1.28, 0.6, centre - strap - 0.7, risers)
-    line_stack(drawing, cell, centre + 1.28, width, centre + strap + 0.7, width - 0.6, risers)
     drawing.port(cell, "TopMetal2", "a", 0.0, -LINE_HALF, 1.0, LINE_HALF)
     drawing.port(cell, "TopMetal2", "b", width - 1.0, -LINE_HALF, width, LINE_HALF)
     series_resistor(drawing, cell, hole_x + HOLE / 2, series[0], series[1], LINE_HALF + 0.5)
@@ -998,7 +973,6 @@ def merged_spans(spans):
 def bridge(drawing, cell, x1, x2):
     """Line and both rails across a gap between two cells."""
     drawing.rect(cell, "TopMetal2", x1, -LINE_HALF, x2, LINE_HALF)
-    line_stack(drawing, cell, x1, x2, x1 + 0.6, x2 - 0.6)
     drawing.rect(cell, "Metal1", x1, VSS_Y - 0.3, x2, VSS_Y + 0.3)
     drawing.rect(cell, "Metal1", x1, VDD_Y - 0.3, x2, VDD_Y + 0.3)
 
