@@ -417,3 +417,56 @@ that the preamp has settled before the first sample. The worst margin is 553 ns 
 Two bench faults were met. The power-up section set its band while the power-down transient was the current plot,
 so its measures found nothing. It now starts with ``setplot const``. And ``alter`` of a PWL source's dc value left
 the transient's steps in place, so both power-up runs saw the 60 mV common mode. The deck now rewrites the PWL itself.
+
+23. Ground of the core
+----------------------
+
+The first drawing returned each shunt arm to vss through a 0.3 um Metal2 track of 95 to 120 um from its substrate tie
+to a 0.6 um Metal1 rail at the bottom of the pad, and the core's rail was labelled at its left end only. The
+capacitance-only extraction held none of that resistance. ``layout/extract.py`` now adds the drawn resistance of the
+RF current paths to every extracted netlist (``layout/resistance.py``): each net's metal and via shapes are traced in
+the GDS, each rectangle counts its squares at the sheet resistance of the kit's typical interconnect file and each via
+array its cuts (Via1 to Via4 9 ohm a cut, TopVia1 2.2, TopVia2 1.1), and the network is reduced to its terminals. On
+the first drawing this gave 58 to 59 ohm from each shunt switch's source to the pad's vss, about 35 ohm of it in the
+Metal2 track and 18 ohm in two single Via1 cuts, and up to 213 ohm to the core's one vss port. The rf bench on that
+netlist ends every DC search of the 8 dB pads at code 31.
+
+The return is now drawn as an RF conductor. A rail of TopMetal1 under TopMetal2, 20 um wide and joined by TopVia2 every
+2 um, runs along every pad and across every inductor cell and bridge 38 um below the line, with vss pins at both ends
+of the core beside rfin and rfout and at both edges of every pad. Each shunt switch's source bus is Metal1 and Metal2
+over 1.15 um, its source strips are widened to 0.4 um up to the bus, and a via farm from Metal1 to TopMetal1 stands
+beside and over the switch (a few hundred cuts a level), from which a TopMetal1 strap as wide as the farm drops to the
+rail. The farm needed room between the arm and the isolbox, so each trimmed pad is 6 um and each small pad 10 um wider,
+and the small pads' main resistor moved to the left of its switch so that the farm can also stand over the switch. The
+arm's ma drop runs on Metal3 beside the switch for the same reason. Each series rppd head climbs to Metal5 through
+several columns of cuts where it is narrow, and TopMetal2 covers the whole strap.
+
+The series straps are part of the series arm, so each series rppd was shortened (or widened where it reached the
+kit's 0.5 um minimum length) by its two drawn straps, which extraction gives as 0.33 ohm (p0.25), 0.44, 0.67, 0.72, 0.99
+and 1.10 ohm (p8) a side. The attempts, each rf bench at tt unless named (IL at 6 GHz, worst return loss and phase
+error, DC codes of p16a, p16b, p8 and p4):
+
+=======  =========================================================================  =====  ======  ======  =====  ===========
+Attempt  Change                                                                     IL     S11     S22     Phase  Codes
+=======  =========================================================================  =====  ======  ======  =====  ===========
+0        first drawing, capacitance only (CI run of 940d9a7)                        4.23   -12.28  -10.89  4.90   in range
+0r       first drawing (39d8d77) with its drawn resistance, old inductor model      5.22   -8.49   -6.96   24.1   31 31 31 31
+1        rail, farm beside each switch and straps, capacitance only                 4.40   -12.71  -10.33  4.72   12 11 11 13
+2        farm over the switch too, wider straps, with resistance (de6e445)          4.94   -11.85  -10.44  5.07   10 9 9 11
+3        TopMetal1 under the line, line 4.25 to 3.14 ohm (94a3aa1)                  4.94   -11.94  -9.95   5.06   10 10 10 11
+4        line's TopMetal1 removed again, taller small farms                         4.95   -11.69  -10.35  5.04   10 9 9 11
+5        trimmed farms 2 um narrower, straps back to 3 um                           4.90   -11.64  -10.58  5.40   8 8 8 10
+6        series rppd shortened by their straps (778c6e3)                            4.78   -11.96  -10.72  4.62   11 11 11 12
+=======  =========================================================================  =====  ======  ======  =====  ===========
+
+Attempt 0r is the same circuits with the drawn resistance put back, before the return was redrawn. From attempt 1 on
+the inductor model's resistance follows frequency (section 17). Attempts 4 and 5
+were working trees between 94a3aa1 and 778c6e3. At ss_hot, attempt 2 gave S11 -10.61 and S22 -10.67 dB and attempt 3
+-10.67 and -10.42 dB. TopMetal1 under the line took 1.1 ohm off the line but put 32 fF more on it, and the output
+match at tt, set by capacitance at 6 GHz, lost more than the resistive floor at ss_hot gained, so the line stays one
+2 um TopMetal2 strip (4.4 ohm from rfin to rfout). The wider pads put 2 to 7 fF more on each pad's line nets and about
+20 fF more on the gate tracks of the core, which the shortened series arms won back at the output.
+
+The returns of attempt 6, from each shunt switch's source metal to the core's vss ports, are 0.29 to 0.50 ohm. A
+planted fault (``tests/faults/thin_return.patch``) drops pad8's a-side strap, so that arm returns through the old
+Metal2 track (72 to 86 ohm in the core), and the rf bench ends the three 8 dB pads' DC searches at code 31.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, then reread with two more cases, and the first cut was reviewed
 from its netlists, a sign-off run at four corners and the calibration transient's waveforms at tt. The drawn core
 was reviewed from a clean-clone CI run, its extracted pads' capacitance by net class and a ladder analysis of the
-extracted pads (rows 21 to 30), and the series inductors were then read by a reviewer with no part in them. Each finding is
+extracted pads (rows 21 to 30), and the series inductors were then read by a reviewer with no part in them. The signed-off core was read again
+from traces of its drawn vss net and reruns with its arm returns put back as resistors (rows 32 to 37). Each finding is
 kept in the table below with its fix and the row or run that covers it. Rows are rows of ``signoff/lilstep.toml``
 or of its locked limits, and every row runs at tt, ss_cold, ss_hot and ff_hot unless the table says otherwise.
 Each was run in the CI run named in the README's results, with the core extracted whole from the drawn layout.
@@ -203,3 +204,44 @@ Each was run in the CI run named in the README's results, with the core extracte
      - moderate
      - A 118 fF cap_cmim across each trimmed arm's code-0 resistor, a low-pass correction (design notes, section 19)
      - phase_error and error_16db_8ghz (stretch rows)
+   * - 32
+     - Every shunt arm returned to vss through a 0.3 um Metal2 track of 95 to 120 um (58 ohm with its two single Via1
+       cuts), which the capacitance-only extraction left out; put back, the 8 dB pads' DC searches end at code 31
+     - serious
+     - A TopMetal1 and TopMetal2 return rail along every pad, a via farm and a TopMetal1 strap from each shunt
+       switch's source, and the drawn resistance of every RF current path in the extracted netlists
+       (``layout/resistance.py``, design notes section 23); 0.29 to 0.50 ohm from each source to the core's vss ports
+     - every row on the extracted core; ``make extracted`` prints each return; fault thin_return (trim_code_p8);
+       tests/test_resistance.py (strip of 0.3 um by 100 um Metal2, two via arrays, missing and garbled layouts)
+   * - 33
+     - The core's vss was one 0.6 um Metal1 rail labelled at its left end only, 154 ohm long
+     - serious
+     - vss pins on the return rail at both ends of the core beside rfin and rfout, and at both edges of every pad
+     - the returns printed by ``make extracted``; every row on the extracted core
+   * - 34
+     - The line's resistance was not extracted (4.3 ohm over 814 um of 2 um TopMetal2 at DC)
+     - moderate
+     - The line's DC resistance between the cells' devices is in the extracted core, the series straps' too, and
+       each series rppd is shortened by its two straps. TopMetal1 under the line took 1.1 ohm off but cost 0.4 dB of
+       output match at tt, so it was dropped (design notes, section 23)
+     - return_loss_in and return_loss_out at ss_hot, insertion_loss; ``make extracted`` prints the line
+   * - 35
+     - ngspice holds an ``ac=`` value over the whole sweep, so the inductor model carried its 6 GHz resistance at
+       0.5 GHz, and ``make line-inductance`` gave the line its one-sided skin value at every frequency
+     - serious
+     - The inductor model's resistance follows frequency through an R-L branch fitted at 1.25 and 6 GHz; the
+       extracted line holds its DC resistance. ``make line-inductance`` still gives its pieces the skin value
+     - tests/test_inductor.py; inductor bench (R and Q at 0.5, 6 and 8 GHz); the line-inductance study stands in
+       signoff/pending
+   * - 36
+     - The model cascaded the pads and inductors only, without the 316 um of line drawn in the core cell itself
+     - serious
+     - ``make extracted`` writes the bridges' resistance to ``build/extracted/core.links`` and the model cascades
+       each as a series two-port in the core's order
+     - model_agreement at every corner; tests/test_model.py (the links file, its order and its faults)
+   * - 37
+     - signoff refuses an inductor in an extracted netlist, so the line's inductance cannot enter the sign-off
+     - moderate
+     - Only resistors and capacitors are added to the extracted netlists; the line's inductance stays an estimate
+       outside the sign-off
+     - signoff/pending (the line-inductance study's return-loss figures)

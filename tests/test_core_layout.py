@@ -55,7 +55,9 @@ def test_each_cell_after_an_inductor_stands_as_close_as_allowed(drawn):
     drawing, _, core = drawn
     layout = drawing.layout
     grid = round(layout_core.GRID / layout.dbu)
-    instances = sorted(core.each_inst(), key=lambda instance: instance.trans.disp.x)
+    placed = set(layout_core.PADS) | set(layout_core.INDUCTORS)
+    instances = sorted((instance for instance in core.each_inst() if instance.cell.name in placed),
+                       key=lambda instance: instance.trans.disp.x)
     for index, instance in enumerate(instances):
         if instance.cell.name not in layout_core.INDUCTORS or index + 1 == len(instances):
             continue
@@ -64,7 +66,10 @@ def test_each_cell_after_an_inductor_stands_as_close_as_allowed(drawn):
         body = layout_core.shapes(layout, following.cell, above=round(layout_core.LINE_HALF / layout.dbu))
         x = following.trans.disp.x
         assert (body.moved(x, 0) & zone).is_empty()
-        assert not (body.moved(x - grid, 0) & zone).is_empty()
+        # a cell that abuts the inductor's leads stands as close as it can
+        width, space, _ = layout_core.INDUCTORS[instance.cell.name]
+        end = instance.trans.disp.x + round(layout_core.snap(space + 2 * width) / layout.dbu)
+        assert x == end or not (body.moved(x - grid, 0) & zone).is_empty()
 
 
 def test_markers_are_apart(drawn):
@@ -95,3 +100,37 @@ def test_pad_moved_into_a_marker_is_caught(drawn):
     drawing.put(copy, cells["pad1"][0], first + cells["ind0p25"][1], 0.0)
     found = layout_core.marker_intrusions(drawing.layout, copy)
     assert found and all(intruder.startswith("pad1 at") for _, intruder in found)
+
+
+# ----------------------------------------------------------------------------
+# Return
+# ----------------------------------------------------------------------------
+
+def pins(cell, layer, text):
+    """Pin boxes of a cell's own labels on one metal, in um."""
+    layout = cell.layout()
+    labels = [shape.text.position() for shape in cell.shapes(layout.layer(layer, layout_core.LABEL)).each()
+              if shape.is_text() and shape.text_string == text]
+    boxes = [shape.dbbox() for shape in cell.shapes(layout.layer(layer, layout_core.PIN)).each()]
+    return [box for box in boxes if any(box.contains(point.to_dtype(layout.dbu)) for point in labels)]
+
+
+def test_core_has_vss_pins_on_the_return_at_both_ends(drawn):
+    _, _, core = drawn
+    top_metal2 = layout_core.LAYERS["TopMetal2"]
+    found = pins(core, top_metal2, "vss")
+    width = pins(core, top_metal2, "rfout")[0].right
+    assert len(found) == 2
+    assert min(box.left for box in found) == pytest.approx(0.0)
+    assert max(box.right for box in found) == pytest.approx(width)
+    assert all(box.bottom >= layout_core.RAIL_BOTTOM and box.top <= layout_core.RAIL_TOP for box in found)
+
+
+def test_every_pad_carries_the_return_across_its_width(drawn):
+    _, cells, _ = drawn
+    for name in layout_core.PADS:
+        cell, width, _ = cells[name]
+        rail = db.Region(cell.shapes(cell.layout().layer(layout_core.LAYERS["TopMetal2"], 0))).merged()
+        band = db.DBox(0.0, layout_core.RAIL_BOTTOM, width, layout_core.RAIL_TOP)
+        covered = rail & db.Region(band.to_itype(cell.layout().dbu))
+        assert covered.area() == pytest.approx(band.to_itype(cell.layout().dbu).area(), rel=1e-6), name
