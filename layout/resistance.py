@@ -215,11 +215,65 @@ def pieces(shapes):
     """Rectangles of each merged polygon, cut whichever way gives fewer."""
     found = []
     for polygon in shapes.each():
-        single = db.Region(polygon)
-        options = [list(single.decompose_trapezoids_to_region(mode).each())
-                   for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)]
-        found.append(min(options, key=len))
+        if polygon.is_box():
+            found.append([polygon])
+        elif polygon.is_rectilinear():
+            options = [slabs(polygon, db.Trans()), slabs(polygon, db.Trans(db.Trans.M45))]
+            found.append(min(options, key=len))
+        else:
+            single = db.Region(polygon)
+            options = [list(single.decompose_trapezoids_to_region(mode).each())
+                       for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)]
+            found.append(min(options, key=len))
     return found
+
+
+def slabs(polygon, flip):
+    """Rectangles of a Manhattan polygon in horizontal slabs of the flipped frame.
+
+    KLayout's trapezoid decomposition sweeps from one side, so a polygon and
+    its mirror image are cut differently. The slabs are cut at every vertex,
+    widened to the full run within each slab and then stacked where the runs
+    match, which depends on the shape alone."""
+    shape = polygon.transformed(flip)
+    levels = sorted({point.y for point in shape.each_point_hull()}
+                    | {point.y for hole in range(shape.holes()) for point in shape.each_point_hole(hole)})
+    runs = defaultdict(list)
+    for piece in db.Region(shape).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        box = piece.bbox()
+        inside = [level for level in levels if box.bottom <= level <= box.top]
+        for bottom, top in zip(inside, inside[1:]):
+            runs[bottom, top].append((box.left, box.right))
+
+    stacked, open_runs = [], {}
+    for bottom, top in sorted(runs):
+        merged = []
+        for left, right in sorted(runs[bottom, top]):
+            if merged and left <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], right)
+            else:
+                merged.append([left, right])
+        still = {}
+        for left, right in merged:
+            start = open_runs.pop((left, right, bottom), bottom)
+            still[left, right, top] = start
+        stacked += [db.Box(left, start, right, end) for (left, right, end), start in open_runs.items()]
+        open_runs = still
+    stacked += [db.Box(left, start, right, end) for (left, right, end), start in open_runs.items()]
+    back = flip.inverted()
+    return [db.Polygon(box.transformed(back)) for box in stacked]
+
+
+def shares(value, low, high, count):
+    """[(bin, share)] of a position among count equal bins of [low, high].
+    A position on an inner boundary goes half to each side, so that a layout
+    and its mirror image bin alike."""
+    size = (high - low) / count
+    spot = (value - low) / size
+    edge = round(spot)
+    if 0 < edge < count and abs(spot - edge) * size <= 0.5:
+        return [(edge - 1, 0.5), (edge, 0.5)]
+    return [(min(count - 1, max(0, math.floor(spot))), 1.0)]
 
 
 def shared_edges(boxes):
@@ -265,6 +319,26 @@ class Index:
                     yield number
 
 
+def places(rects, index, box, layer):
+    """[(rectangle, bin, position, share)] where a via cut lands on one layer.
+    A cut shared equally by two rectangles is split between them."""
+    overlaps = [(number, (rects[number].box & box).area()) for number in index.touching(box, layer)]
+    overlaps = [(number, area) for number, area in overlaps if area > 0]
+    if not overlaps:
+        return []
+    largest = max(area for _, area in overlaps)
+    chosen = [number for number, area in overlaps if area == largest]
+    found = []
+    for number in chosen:
+        rect = rects[number]
+        low, high = rect.span()
+        t = rect.along(box.center().x, box.center().y)
+        count = max(1, math.ceil((high - low) / max(1.0, rect.width) - 1e-9))
+        for bin_number, share in shares(t, low, high, count):
+            found.append((number, bin_number, t, share / len(chosen)))
+    return found
+
+
 def reduce(metal, cuts, terminals, kit, dbu):
     """The network of one net reduced to its terminals. A via polygon counts
     as the number of the kit's cuts that its area holds, so that overlapping
@@ -295,29 +369,22 @@ def reduce(metal, cuts, terminals, kit, dbu):
     index = Index(rects)
 
     # via cuts, grouped by the two rectangles they join and one width along each
-    groups = defaultdict(lambda: [0, 0.0, 0.0])
+    groups = defaultdict(lambda: [0.0, 0.0, 0.0])
     for name, _, below, above in VIAS:
         ohms, area = kit.via[name]
         for cut in cuts.get(name, db.Region()).each():
             box = cut.bbox()
             count = max(1, round(cut.area() * dbu * dbu / area))
-            ends = []
-            for layer in (below, above):
-                near = [n for n in index.touching(box, layer) if not (rects[n].box & box).empty()]
-                ends.append(max(near, key=lambda n: (rects[n].box & box).area(), default=None))
-            if None in ends:
+            sides = [places(rects, index, box, layer) for layer in (below, above)]
+            if not all(sides):
                 continue
-            key = [name, *ends]
-            place = []
-            for number in ends:
-                rect = rects[number]
-                t = rect.along(box.center().x, box.center().y)
-                place.append(t)
-                key.append(int((t - rect.span()[0]) // max(1.0, rect.width)))
-            group = groups[tuple(key)]
-            group[0] += count
-            group[1] += place[0] * count
-            group[2] += place[1] * count
+            for (low, bin_low, t_low, share_low) in sides[0]:
+                for (high, bin_high, t_high, share_high) in sides[1]:
+                    weight = count * share_low * share_high
+                    group = groups[name, low, high, bin_low, bin_high]
+                    group[0] += weight
+                    group[1] += t_low * weight
+                    group[2] += t_high * weight
     for (name, low, high, *_), (count, sum_low, sum_high) in groups.items():
         a, b = network.node(), network.node()
         points[low].append((sum_low / count, a))

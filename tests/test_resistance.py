@@ -136,6 +136,36 @@ def test_strips_side_by_side_carry_current_along_their_length(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Mirror images
+# ----------------------------------------------------------------------------
+
+# Source finger of a shunt arm joining its Metal1 plate at one corner
+ARM = [("Metal1", 1.570, -10.865, 10.560, -10.570), ("Metal1", 1.570, -11.720, 10.575, -10.865),
+       ("Metal1", 1.570, -13.970, 1.730, -11.720), ("Metal1", 4.045, -15.175, 10.575, -11.720),
+       ("Metal1", 4.060, -15.470, 10.560, -15.175), ("Metal1", 4.060, -22.140, 4.360, -15.470),
+       ("Metal1", 0.520, -22.700, 4.590, -22.140)]
+ARM_PINS = [("p", "Metal1", 1.570, -13.970, 1.730, -13.800), ("q", "Metal1", 0.520, -22.700, 4.590, -22.600)]
+
+# Via1 row over the low end of a plate that is not a whole number of widths long
+FARM = [("Metal1", 0, 0, 10, 4), ("Metal2", 0, 0, 10, 4)]
+FARM += [("Via1", x, 1.9, x + 0.19, 2.09) for x in (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)]
+FARM_PINS = [("p", "Metal1", 0, 0, 0.1, 4), ("q", "Metal2", 9.9, 0, 10, 4)]
+
+
+def mirrored(boxes):
+    return [(layer, *names, -x2, y1, -x1, y2) for layer, *names, x1, y1, x2, y2 in boxes]
+
+
+@pytest.mark.parametrize("shapes, pins", [(ARM, ARM_PINS), (FARM, FARM_PINS)], ids=["arm", "farm"])
+def test_mirror_image_gives_the_same_resistance(tmp_path, shapes, pins):
+    (tmp_path / "mirror").mkdir()
+    drawn = ohms(tmp_path, shapes, pins)
+    assert ohms(tmp_path / "mirror", mirrored(shapes), mirrored(pins)) == pytest.approx(drawn, rel=1e-6)
+    assert ohms(tmp_path / "mirror", mirrored(shapes), mirrored(pins), "q", "p") == pytest.approx(drawn, rel=1e-6)
+    assert ohms(tmp_path, shapes, pins, "q", "p") == pytest.approx(drawn, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
 
