@@ -60,6 +60,10 @@ HEAD_MERGE = 0.1      # ohm, head joined to its plate at or below this
 WEAK       = 1e-9     # reduced conductances below this share of the largest are dropped
 TOUCH      = 2        # dbu a contact box is grown by, so that abutting metal counts
 BUCKET     = 10000    # dbu of the rectangle index
+TILE       = 0.5      # um, rectangles at least this wide are tiled
+PITCH      = 0.25     # um, cell side of a tiled rectangle
+ACROSS     = 12       # cells across a tiled rectangle at most
+ASPECT     = 16       # longer narrow runs stay chains
 
 
 # ----------------------------------------------------------------------------
@@ -163,11 +167,17 @@ class Tracer:
 # ----------------------------------------------------------------------------
 # Resistor network
 # ----------------------------------------------------------------------------
-# Every rectangle is a line of nodes along its long axis. Its connection
+# A narrow rectangle is a line of nodes along its long axis. Its connection
 # points (edges shared with its neighbours, via groups and terminals) are
 # chained in order, each link Rs times distance over width. An edge that runs
 # along a long side is split into pieces no longer than the narrower width,
 # so that two strips side by side still carry current along their length.
+#
+# A rectangle at least TILE wide is a grid of cells of at most PITCH, coarser
+# on plates wider than ACROSS cells. Neighbouring cells join by Rs times pitch
+# over shared length, and every connection point joins its cell through the
+# metal between the point and the cell's centre, so that a plate fed at a
+# corner spreads its current as drawn.
 
 @dataclass
 class Terminal:
@@ -181,6 +191,8 @@ class Piece:
     box: db.Box
     horizontal: bool
     width: float
+    grid: tuple = None    # cells (along x, along y) of a tiled rectangle
+    first: int = 0        # node of its cell (0, 0)
 
     def along(self, x, y):
         return x if self.horizontal else y
@@ -189,15 +201,44 @@ class Piece:
         box = self.box
         return (box.left, box.right) if self.horizontal else (box.bottom, box.top)
 
+    def pitch(self):
+        return self.box.width() / self.grid[0], self.box.height() / self.grid[1]
+
+    def cell(self, i, j):
+        return self.first + i * self.grid[1] + j
+
+    def cells(self, x, y):
+        """[(node, share)] of the cells at a point."""
+        box, (count_x, count_y) = self.box, self.grid
+        return [(self.cell(i, j), share_x * share_y)
+                for i, share_x in shares(x, box.left, box.right, count_x)
+                for j, share_y in shares(y, box.bottom, box.top, count_y)]
+
+    def boundaries(self, vertical):
+        """Inner cell boundaries along an edge, in y for a vertical edge."""
+        box = self.box
+        low, high, count = (box.bottom, box.top, self.grid[1]) if vertical else (box.left, box.right, self.grid[0])
+        return [low + (high - low) * step / count for step in range(1, count)]
+
+
+def tiling(box, dbu):
+    """Cells (along x, along y) of a rectangle, or None for a narrow one."""
+    narrow, length = sorted((box.width() * dbu, box.height() * dbu))
+    if narrow < TILE or length > ASPECT * narrow:
+        return None
+    side = narrow / min(ACROSS, math.ceil(narrow / PITCH - 1e-9))
+    return tuple(max(1, round(extent * dbu / side)) for extent in (box.width(), box.height()))
+
 
 class Network:
     def __init__(self):
         self.parent = []
         self.links = []
 
-    def node(self):
-        self.parent.append(len(self.parent))
-        return len(self.parent) - 1
+    def node(self, count=1):
+        first = len(self.parent)
+        self.parent.extend(range(first, first + count))
+        return first
 
     def find(self, node):
         while self.parent[node] != node:
@@ -320,19 +361,23 @@ class Index:
 
 
 def places(rects, index, box, layer):
-    """[(rectangle, bin, position, share)] where a via cut lands on one layer.
-    A cut shared equally by two rectangles is split between them."""
+    """[(rectangle, bin or cell node, position, share)] where a via cut lands
+    on one layer. A cut shared equally by two rectangles is split between them."""
     overlaps = [(number, (rects[number].box & box).area()) for number in index.touching(box, layer)]
     overlaps = [(number, area) for number, area in overlaps if area > 0]
     if not overlaps:
         return []
     largest = max(area for _, area in overlaps)
     chosen = [number for number, area in overlaps if area == largest]
+    x, y = (box.left + box.right) / 2, (box.bottom + box.top) / 2
     found = []
     for number in chosen:
         rect = rects[number]
+        if rect.grid:
+            found += [(number, node, 0.0, share / len(chosen)) for node, share in rect.cells(x, y)]
+            continue
         low, high = rect.span()
-        t = rect.along(box.center().x, box.center().y)
+        t = rect.along(x, y)
         count = max(1, math.ceil((high - low) / max(1.0, rect.width) - 1e-9))
         for bin_number, share in shares(t, low, high, count):
             found.append((number, bin_number, t, share / len(chosen)))
@@ -346,7 +391,7 @@ def reduce(metal, cuts, terminals, kit, dbu):
     network = Network()
     rects, points, shorts = [], [], []
 
-    # rectangles and their shared edges
+    # rectangles, tiled where wide
     for layer, shapes in metal.items():
         for polygon in pieces(shapes):
             first = len(rects)
@@ -354,21 +399,20 @@ def reduce(metal, cuts, terminals, kit, dbu):
             for piece, box in zip(polygon, boxes):
                 horizontal = box.width() >= box.height()
                 length = max(box.width(), box.height())
-                rects.append(Piece(layer, box, horizontal, piece.area() / length if length else 0.0))
+                rect = Piece(layer, box, horizontal, piece.area() / length if length else 0.0)
+                if piece.is_box():
+                    rect.grid = tiling(box, dbu)
+                if rect.grid:
+                    tile(network, rect, kit.sheet[layer])
+                rects.append(rect)
                 points.append([])
                 shorts.append([])
             for i, j, vertical, fixed, low, high in shared_edges(boxes):
-                i, j = first + i, first + j
-                count = min(10000, max(1, math.ceil((high - low) / max(1.0, min(rects[i].width, rects[j].width)))))
-                for step in range(count):
-                    moving = low + (step + 0.5) * (high - low) / count
-                    x, y = (fixed, moving) if vertical else (moving, fixed)
-                    node = network.node()
-                    points[i].append((rects[i].along(x, y), node))
-                    points[j].append((rects[j].along(x, y), node))
+                join_edge(network, rects[first + i], rects[first + j], points[first + i], points[first + j],
+                          vertical, fixed, low, high, kit.sheet[layer])
     index = Index(rects)
 
-    # via cuts, grouped by the two rectangles they join and one width along each
+    # via cuts, grouped by the two rectangles they join and by cell or one width along each
     groups = defaultdict(lambda: [0.0, 0.0, 0.0])
     for name, _, below, above in VIAS:
         ohms, area = kit.via[name]
@@ -385,11 +429,15 @@ def reduce(metal, cuts, terminals, kit, dbu):
                     group[0] += weight
                     group[1] += t_low * weight
                     group[2] += t_high * weight
-    for (name, low, high, *_), (count, sum_low, sum_high) in groups.items():
-        a, b = network.node(), network.node()
-        points[low].append((sum_low / count, a))
-        points[high].append((sum_high / count, b))
-        network.links.append((a, b, count / kit.via[name][0]))
+    for (name, low, high, bin_low, bin_high), (count, sum_low, sum_high) in groups.items():
+        ends = []
+        for number, place, total in ((low, bin_low, sum_low), (high, bin_high, sum_high)):
+            if rects[number].grid:
+                ends.append(place)
+            else:
+                ends.append(network.node())
+                points[number].append((total / count, ends[-1]))
+        network.links.append((*ends, count / kit.via[name][0]))
 
     # terminals
     nodes = {}
@@ -400,18 +448,23 @@ def reduce(metal, cuts, terminals, kit, dbu):
         for layer, box in terminal.contacts:
             grown = box.enlarged(TOUCH, TOUCH)
             for number in index.touching(grown, layer):
-                overlap = rects[number].box & grown
+                rect = rects[number]
+                overlap = rect.box & grown
                 if overlap.empty():
                     continue
-                rect = rects[number]
-                t1, t2 = sorted((rect.along(overlap.left, overlap.bottom), rect.along(overlap.right, overlap.top)))
-                shorts[number].append((t1, t2, node))
+                if rect.grid:
+                    feed(network, rect, overlap, node, kit.sheet[rect.layer])
+                else:
+                    t1, t2 = sorted((rect.along(overlap.left, overlap.bottom), rect.along(overlap.right, overlap.top)))
+                    shorts[number].append((t1, t2, node))
                 attached = True
         if not attached:
             raise ResistanceError(f"terminal {terminal.name} touches no drawn metal of its net")
 
-    # chains along each rectangle
+    # chains along each narrow rectangle
     for number, rect in enumerate(rects):
+        if rect.grid:
+            continue
         chain = points[number]
         for t1, t2, node in shorts[number]:
             for t, other in chain:
@@ -426,6 +479,81 @@ def reduce(metal, cuts, terminals, kit, dbu):
             else:
                 network.links.append((a, b, rect.width / (ohms * (t2 - t1))))
     return solve(network, nodes, terminals)
+
+
+def tile(network, rect, ohms):
+    """Cell nodes of a tiled rectangle and the links between neighbours."""
+    count_x, count_y = rect.grid
+    pitch_x, pitch_y = rect.pitch()
+    rect.first = network.node(count_x * count_y)
+    across_x, across_y = pitch_y / (ohms * pitch_x), pitch_x / (ohms * pitch_y)
+    for i in range(count_x):
+        for j in range(count_y):
+            if i + 1 < count_x:
+                network.links.append((rect.cell(i, j), rect.cell(i + 1, j), across_x))
+            if j + 1 < count_y:
+                network.links.append((rect.cell(i, j), rect.cell(i, j + 1), across_y))
+
+
+def join_edge(network, first, second, first_points, second_points, vertical, fixed, low, high, ohms):
+    """Nodes along an edge that two rectangles share. The edge is cut at the
+    cells of either side and into pieces no longer than a narrow side's width.
+    Current that passes between two rectangles lying side by side crosses
+    half of each narrow one's width to reach its chain. Where a strip ends on
+    the edge, it joins the other's chain directly, which matches a T or L
+    junction better."""
+    breaks = {low, high}
+    for rect in (first, second):
+        if rect.grid:
+            breaks.update(edge for edge in rect.boundaries(vertical) if low < edge < high)
+    narrow = [rect.width for rect in (first, second) if not rect.grid]
+    limit = max(1.0, min(narrow)) if narrow else math.inf
+    breaks = sorted(breaks)
+    junction = any(not rect.grid and rect.horizontal == vertical for rect in (first, second))
+    for start, end in zip(breaks, breaks[1:]):
+        count = min(10000, max(1, math.ceil((end - start) / limit - 1e-9)))
+        length = (end - start) / count
+        for step in range(count):
+            moving = start + (step + 0.5) * length
+            x, y = (fixed, moving) if vertical else (moving, fixed)
+            node = network.node()
+            for rect, chain in ((first, first_points), (second, second_points)):
+                if rect.grid:
+                    depth = rect.pitch()[0 if vertical else 1] / 2
+                    for cell, share in rect.cells(x, y):
+                        network.links.append((node, cell, share * length / (ohms * depth)))
+                elif rect.horizontal == vertical or junction:
+                    chain.append((rect.along(x, y), node))
+                else:
+                    inside = network.node()
+                    chain.append((rect.along(x, y), inside))
+                    network.links.append((node, inside, length / (ohms * rect.width / 2)))
+
+
+def feed(network, rect, overlap, node, ohms):
+    """A terminal joined to every cell of a tiled rectangle it overlaps,
+    through the metal between the contact and the cell's centre."""
+    box = rect.box
+    pitch_x, pitch_y = rect.pitch()
+    columns = range(max(0, math.floor((overlap.left - box.left) / pitch_x)),
+                    min(rect.grid[0], math.ceil((overlap.right - box.left) / pitch_x)))
+    rows = range(max(0, math.floor((overlap.bottom - box.bottom) / pitch_y)),
+                 min(rect.grid[1], math.ceil((overlap.top - box.bottom) / pitch_y)))
+    for i in columns:
+        left, right = box.left + i * pitch_x, box.left + (i + 1) * pitch_x
+        for j in rows:
+            bottom, top = box.bottom + j * pitch_y, box.bottom + (j + 1) * pitch_y
+            inner = (max(left, overlap.left), max(bottom, overlap.bottom), min(right, overlap.right), min(top, overlap.top))
+            if inner[2] - inner[0] <= 0 or inner[3] - inner[1] <= 0:
+                continue
+            centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
+            gap_x = max(0.0, inner[0] - centre_x, centre_x - inner[2])
+            gap_y = max(0.0, inner[1] - centre_y, centre_y - inner[3])
+            if gap_x <= 0.5 and gap_y <= 0.5:
+                network.join(node, rect.cell(i, j))
+            else:
+                ohms_between = ohms * (gap_x / (inner[3] - inner[1]) + gap_y / (inner[2] - inner[0]))
+                network.links.append((node, rect.cell(i, j), 1.0 / ohms_between))
 
 
 def solve(network, nodes, terminals):

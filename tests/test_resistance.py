@@ -136,6 +136,36 @@ def test_strips_side_by_side_carry_current_along_their_length(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Wide plates
+# ----------------------------------------------------------------------------
+
+PLATE = [("Metal2", 0, 0, 10, 10)]
+EDGES = [("p", "Metal2", 0, 0, 0.01, 10), ("q", "Metal2", 9.99, 0, 10, 10)]
+
+
+def test_square_plate_between_full_edge_pins_is_one_square(tmp_path):
+    assert ohms(tmp_path, PLATE, EDGES) == pytest.approx(METAL2 * 0.998, rel=2e-3)           # 0.088 ohm
+    assert ohms(tmp_path, PLATE, EDGES, "q", "p") == pytest.approx(METAL2 * 0.998, rel=2e-3)
+
+
+def test_plate_conducts_between_the_edges_its_pins_are_on(tmp_path):
+    plate = [("Metal2", 0, 0, 20, 10)]
+    ends = [("p", "Metal2", 0, 0, 0.01, 10), ("q", "Metal2", 19.99, 0, 20, 10)]
+    sides = [("p", "Metal2", 0, 0, 20, 0.01), ("q", "Metal2", 0, 9.99, 20, 10)]
+    assert ohms(tmp_path, plate, ends) == pytest.approx(METAL2 * 19.98 / 10, rel=2e-3)       # 0.176 ohm
+    assert ohms(tmp_path, plate, sides) == pytest.approx(METAL2 * 9.98 / 20, rel=2e-3)       # 0.044 ohm
+
+
+def test_corner_pin_spreads_into_the_plate(tmp_path):
+    # A 0.5 um pin in one corner adds about one square of spreading.
+    corner = [("p", "Metal2", 0, 0, 0.5, 0.5), EDGES[1]]
+    edges = ohms(tmp_path, PLATE, EDGES)
+    fed = ohms(tmp_path, PLATE, corner)
+    assert 1.5 * edges < fed < 3 * edges
+    assert ohms(tmp_path, PLATE, corner, "q", "p") == pytest.approx(fed, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
 # Mirror images
 # ----------------------------------------------------------------------------
 
