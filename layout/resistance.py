@@ -60,6 +60,10 @@ HEAD_MERGE = 0.1      # ohm, head joined to its plate at or below this
 WEAK       = 1e-9     # reduced conductances below this share of the largest are dropped
 TOUCH      = 2        # dbu a contact box is grown by, so that abutting metal counts
 BUCKET     = 10000    # dbu of the rectangle index
+TILE       = 0.5      # um, rectangles at least this wide are tiled
+PITCH      = 0.25     # um, cell side of a tiled rectangle
+ACROSS     = 12       # cells across a tiled rectangle at most
+ASPECT     = 16       # longer narrow runs stay chains
 
 
 # ----------------------------------------------------------------------------
@@ -163,11 +167,17 @@ class Tracer:
 # ----------------------------------------------------------------------------
 # Resistor network
 # ----------------------------------------------------------------------------
-# Every rectangle is a line of nodes along its long axis. Its connection
+# A narrow rectangle is a line of nodes along its long axis. Its connection
 # points (edges shared with its neighbours, via groups and terminals) are
 # chained in order, each link Rs times distance over width. An edge that runs
 # along a long side is split into pieces no longer than the narrower width,
 # so that two strips side by side still carry current along their length.
+#
+# A rectangle at least TILE wide is a grid of cells of at most PITCH, coarser
+# on plates wider than ACROSS cells. Neighbouring cells join by Rs times pitch
+# over shared length, and every connection point joins its cell through the
+# metal between the point and the cell's centre, so that a plate fed at a
+# corner spreads its current as drawn.
 
 @dataclass
 class Terminal:
@@ -181,6 +191,8 @@ class Piece:
     box: db.Box
     horizontal: bool
     width: float
+    grid: tuple = None    # cells (along x, along y) of a tiled rectangle
+    first: int = 0        # node of its cell (0, 0)
 
     def along(self, x, y):
         return x if self.horizontal else y
@@ -189,15 +201,44 @@ class Piece:
         box = self.box
         return (box.left, box.right) if self.horizontal else (box.bottom, box.top)
 
+    def pitch(self):
+        return self.box.width() / self.grid[0], self.box.height() / self.grid[1]
+
+    def cell(self, i, j):
+        return self.first + i * self.grid[1] + j
+
+    def cells(self, x, y):
+        """[(node, share)] of the cells at a point."""
+        box, (count_x, count_y) = self.box, self.grid
+        return [(self.cell(i, j), share_x * share_y)
+                for i, share_x in shares(x, box.left, box.right, count_x)
+                for j, share_y in shares(y, box.bottom, box.top, count_y)]
+
+    def boundaries(self, vertical):
+        """Inner cell boundaries along an edge, in y for a vertical edge."""
+        box = self.box
+        low, high, count = (box.bottom, box.top, self.grid[1]) if vertical else (box.left, box.right, self.grid[0])
+        return [low + (high - low) * step / count for step in range(1, count)]
+
+
+def tiling(box, dbu):
+    """Cells (along x, along y) of a rectangle, or None for a narrow one."""
+    narrow, length = sorted((box.width() * dbu, box.height() * dbu))
+    if narrow < TILE or length > ASPECT * narrow:
+        return None
+    side = narrow / min(ACROSS, math.ceil(narrow / PITCH - 1e-9))
+    return tuple(max(1, round(extent * dbu / side)) for extent in (box.width(), box.height()))
+
 
 class Network:
     def __init__(self):
         self.parent = []
         self.links = []
 
-    def node(self):
-        self.parent.append(len(self.parent))
-        return len(self.parent) - 1
+    def node(self, count=1):
+        first = len(self.parent)
+        self.parent.extend(range(first, first + count))
+        return first
 
     def find(self, node):
         while self.parent[node] != node:
@@ -215,11 +256,65 @@ def pieces(shapes):
     """Rectangles of each merged polygon, cut whichever way gives fewer."""
     found = []
     for polygon in shapes.each():
-        single = db.Region(polygon)
-        options = [list(single.decompose_trapezoids_to_region(mode).each())
-                   for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)]
-        found.append(min(options, key=len))
+        if polygon.is_box():
+            found.append([polygon])
+        elif polygon.is_rectilinear():
+            options = [slabs(polygon, db.Trans()), slabs(polygon, db.Trans(db.Trans.M45))]
+            found.append(min(options, key=len))
+        else:
+            single = db.Region(polygon)
+            options = [list(single.decompose_trapezoids_to_region(mode).each())
+                       for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)]
+            found.append(min(options, key=len))
     return found
+
+
+def slabs(polygon, flip):
+    """Rectangles of a Manhattan polygon in horizontal slabs of the flipped frame.
+
+    KLayout's trapezoid decomposition sweeps from one side, so a polygon and
+    its mirror image are cut differently. The slabs are cut at every vertex,
+    widened to the full run within each slab and then stacked where the runs
+    match, which depends on the shape alone."""
+    shape = polygon.transformed(flip)
+    levels = sorted({point.y for point in shape.each_point_hull()}
+                    | {point.y for hole in range(shape.holes()) for point in shape.each_point_hole(hole)})
+    runs = defaultdict(list)
+    for piece in db.Region(shape).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        box = piece.bbox()
+        inside = [level for level in levels if box.bottom <= level <= box.top]
+        for bottom, top in zip(inside, inside[1:]):
+            runs[bottom, top].append((box.left, box.right))
+
+    stacked, open_runs = [], {}
+    for bottom, top in sorted(runs):
+        merged = []
+        for left, right in sorted(runs[bottom, top]):
+            if merged and left <= merged[-1][1]:
+                merged[-1][1] = max(merged[-1][1], right)
+            else:
+                merged.append([left, right])
+        still = {}
+        for left, right in merged:
+            start = open_runs.pop((left, right, bottom), bottom)
+            still[left, right, top] = start
+        stacked += [db.Box(left, start, right, end) for (left, right, end), start in open_runs.items()]
+        open_runs = still
+    stacked += [db.Box(left, start, right, end) for (left, right, end), start in open_runs.items()]
+    back = flip.inverted()
+    return [db.Polygon(box.transformed(back)) for box in stacked]
+
+
+def shares(value, low, high, count):
+    """[(bin, share)] of a position among count equal bins of [low, high].
+    A position on an inner boundary goes half to each side, so that a layout
+    and its mirror image bin alike."""
+    size = (high - low) / count
+    spot = (value - low) / size
+    edge = round(spot)
+    if 0 < edge < count and abs(spot - edge) * size <= 0.5:
+        return [(edge - 1, 0.5), (edge, 0.5)]
+    return [(min(count - 1, max(0, math.floor(spot))), 1.0)]
 
 
 def shared_edges(boxes):
@@ -265,6 +360,30 @@ class Index:
                     yield number
 
 
+def places(rects, index, box, layer):
+    """[(rectangle, bin or cell node, position, share)] where a via cut lands
+    on one layer. A cut shared equally by two rectangles is split between them."""
+    overlaps = [(number, (rects[number].box & box).area()) for number in index.touching(box, layer)]
+    overlaps = [(number, area) for number, area in overlaps if area > 0]
+    if not overlaps:
+        return []
+    largest = max(area for _, area in overlaps)
+    chosen = [number for number, area in overlaps if area == largest]
+    x, y = (box.left + box.right) / 2, (box.bottom + box.top) / 2
+    found = []
+    for number in chosen:
+        rect = rects[number]
+        if rect.grid:
+            found += [(number, node, 0.0, share / len(chosen)) for node, share in rect.cells(x, y)]
+            continue
+        low, high = rect.span()
+        t = rect.along(x, y)
+        count = max(1, math.ceil((high - low) / max(1.0, rect.width) - 1e-9))
+        for bin_number, share in shares(t, low, high, count):
+            found.append((number, bin_number, t, share / len(chosen)))
+    return found
+
+
 def reduce(metal, cuts, terminals, kit, dbu):
     """The network of one net reduced to its terminals. A via polygon counts
     as the number of the kit's cuts that its area holds, so that overlapping
@@ -272,7 +391,7 @@ def reduce(metal, cuts, terminals, kit, dbu):
     network = Network()
     rects, points, shorts = [], [], []
 
-    # rectangles and their shared edges
+    # rectangles, tiled where wide
     for layer, shapes in metal.items():
         for polygon in pieces(shapes):
             first = len(rects)
@@ -280,49 +399,45 @@ def reduce(metal, cuts, terminals, kit, dbu):
             for piece, box in zip(polygon, boxes):
                 horizontal = box.width() >= box.height()
                 length = max(box.width(), box.height())
-                rects.append(Piece(layer, box, horizontal, piece.area() / length if length else 0.0))
+                rect = Piece(layer, box, horizontal, piece.area() / length if length else 0.0)
+                if piece.is_box():
+                    rect.grid = tiling(box, dbu)
+                if rect.grid:
+                    tile(network, rect, kit.sheet[layer])
+                rects.append(rect)
                 points.append([])
                 shorts.append([])
             for i, j, vertical, fixed, low, high in shared_edges(boxes):
-                i, j = first + i, first + j
-                count = min(10000, max(1, math.ceil((high - low) / max(1.0, min(rects[i].width, rects[j].width)))))
-                for step in range(count):
-                    moving = low + (step + 0.5) * (high - low) / count
-                    x, y = (fixed, moving) if vertical else (moving, fixed)
-                    node = network.node()
-                    points[i].append((rects[i].along(x, y), node))
-                    points[j].append((rects[j].along(x, y), node))
+                join_edge(network, rects[first + i], rects[first + j], points[first + i], points[first + j],
+                          vertical, fixed, low, high, kit.sheet[layer])
     index = Index(rects)
 
-    # via cuts, grouped by the two rectangles they join and one width along each
-    groups = defaultdict(lambda: [0, 0.0, 0.0])
+    # via cuts, grouped by the two rectangles they join and by cell or one width along each
+    groups = defaultdict(lambda: [0.0, 0.0, 0.0])
     for name, _, below, above in VIAS:
         ohms, area = kit.via[name]
         for cut in cuts.get(name, db.Region()).each():
             box = cut.bbox()
             count = max(1, round(cut.area() * dbu * dbu / area))
-            ends = []
-            for layer in (below, above):
-                near = [n for n in index.touching(box, layer) if not (rects[n].box & box).empty()]
-                ends.append(max(near, key=lambda n: (rects[n].box & box).area(), default=None))
-            if None in ends:
+            sides = [places(rects, index, box, layer) for layer in (below, above)]
+            if not all(sides):
                 continue
-            key = [name, *ends]
-            place = []
-            for number in ends:
-                rect = rects[number]
-                t = rect.along(box.center().x, box.center().y)
-                place.append(t)
-                key.append(int((t - rect.span()[0]) // max(1.0, rect.width)))
-            group = groups[tuple(key)]
-            group[0] += count
-            group[1] += place[0] * count
-            group[2] += place[1] * count
-    for (name, low, high, *_), (count, sum_low, sum_high) in groups.items():
-        a, b = network.node(), network.node()
-        points[low].append((sum_low / count, a))
-        points[high].append((sum_high / count, b))
-        network.links.append((a, b, count / kit.via[name][0]))
+            for (low, bin_low, t_low, share_low) in sides[0]:
+                for (high, bin_high, t_high, share_high) in sides[1]:
+                    weight = count * share_low * share_high
+                    group = groups[name, low, high, bin_low, bin_high]
+                    group[0] += weight
+                    group[1] += t_low * weight
+                    group[2] += t_high * weight
+    for (name, low, high, bin_low, bin_high), (count, sum_low, sum_high) in groups.items():
+        ends = []
+        for number, place, total in ((low, bin_low, sum_low), (high, bin_high, sum_high)):
+            if rects[number].grid:
+                ends.append(place)
+            else:
+                ends.append(network.node())
+                points[number].append((total / count, ends[-1]))
+        network.links.append((*ends, count / kit.via[name][0]))
 
     # terminals
     nodes = {}
@@ -333,18 +448,23 @@ def reduce(metal, cuts, terminals, kit, dbu):
         for layer, box in terminal.contacts:
             grown = box.enlarged(TOUCH, TOUCH)
             for number in index.touching(grown, layer):
-                overlap = rects[number].box & grown
+                rect = rects[number]
+                overlap = rect.box & grown
                 if overlap.empty():
                     continue
-                rect = rects[number]
-                t1, t2 = sorted((rect.along(overlap.left, overlap.bottom), rect.along(overlap.right, overlap.top)))
-                shorts[number].append((t1, t2, node))
+                if rect.grid:
+                    feed(network, rect, overlap, node, kit.sheet[rect.layer])
+                else:
+                    t1, t2 = sorted((rect.along(overlap.left, overlap.bottom), rect.along(overlap.right, overlap.top)))
+                    shorts[number].append((t1, t2, node))
                 attached = True
         if not attached:
             raise ResistanceError(f"terminal {terminal.name} touches no drawn metal of its net")
 
-    # chains along each rectangle
+    # chains along each narrow rectangle
     for number, rect in enumerate(rects):
+        if rect.grid:
+            continue
         chain = points[number]
         for t1, t2, node in shorts[number]:
             for t, other in chain:
@@ -359,6 +479,81 @@ def reduce(metal, cuts, terminals, kit, dbu):
             else:
                 network.links.append((a, b, rect.width / (ohms * (t2 - t1))))
     return solve(network, nodes, terminals)
+
+
+def tile(network, rect, ohms):
+    """Cell nodes of a tiled rectangle and the links between neighbours."""
+    count_x, count_y = rect.grid
+    pitch_x, pitch_y = rect.pitch()
+    rect.first = network.node(count_x * count_y)
+    across_x, across_y = pitch_y / (ohms * pitch_x), pitch_x / (ohms * pitch_y)
+    for i in range(count_x):
+        for j in range(count_y):
+            if i + 1 < count_x:
+                network.links.append((rect.cell(i, j), rect.cell(i + 1, j), across_x))
+            if j + 1 < count_y:
+                network.links.append((rect.cell(i, j), rect.cell(i, j + 1), across_y))
+
+
+def join_edge(network, first, second, first_points, second_points, vertical, fixed, low, high, ohms):
+    """Nodes along an edge that two rectangles share. The edge is cut at the
+    cells of either side and into pieces no longer than a narrow side's width.
+    Current that passes between two rectangles lying side by side crosses
+    half of each narrow one's width to reach its chain. Where a strip ends on
+    the edge, it joins the other's chain directly, which matches a T or L
+    junction better."""
+    breaks = {low, high}
+    for rect in (first, second):
+        if rect.grid:
+            breaks.update(edge for edge in rect.boundaries(vertical) if low < edge < high)
+    narrow = [rect.width for rect in (first, second) if not rect.grid]
+    limit = max(1.0, min(narrow)) if narrow else math.inf
+    breaks = sorted(breaks)
+    junction = any(not rect.grid and rect.horizontal == vertical for rect in (first, second))
+    for start, end in zip(breaks, breaks[1:]):
+        count = min(10000, max(1, math.ceil((end - start) / limit - 1e-9)))
+        length = (end - start) / count
+        for step in range(count):
+            moving = start + (step + 0.5) * length
+            x, y = (fixed, moving) if vertical else (moving, fixed)
+            node = network.node()
+            for rect, chain in ((first, first_points), (second, second_points)):
+                if rect.grid:
+                    depth = rect.pitch()[0 if vertical else 1] / 2
+                    for cell, share in rect.cells(x, y):
+                        network.links.append((node, cell, share * length / (ohms * depth)))
+                elif rect.horizontal == vertical or junction:
+                    chain.append((rect.along(x, y), node))
+                else:
+                    inside = network.node()
+                    chain.append((rect.along(x, y), inside))
+                    network.links.append((node, inside, length / (ohms * rect.width / 2)))
+
+
+def feed(network, rect, overlap, node, ohms):
+    """A terminal joined to every cell of a tiled rectangle it overlaps,
+    through the metal between the contact and the cell's centre."""
+    box = rect.box
+    pitch_x, pitch_y = rect.pitch()
+    columns = range(max(0, math.floor((overlap.left - box.left) / pitch_x)),
+                    min(rect.grid[0], math.ceil((overlap.right - box.left) / pitch_x)))
+    rows = range(max(0, math.floor((overlap.bottom - box.bottom) / pitch_y)),
+                 min(rect.grid[1], math.ceil((overlap.top - box.bottom) / pitch_y)))
+    for i in columns:
+        left, right = box.left + i * pitch_x, box.left + (i + 1) * pitch_x
+        for j in rows:
+            bottom, top = box.bottom + j * pitch_y, box.bottom + (j + 1) * pitch_y
+            inner = (max(left, overlap.left), max(bottom, overlap.bottom), min(right, overlap.right), min(top, overlap.top))
+            if inner[2] - inner[0] <= 0 or inner[3] - inner[1] <= 0:
+                continue
+            centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
+            gap_x = max(0.0, inner[0] - centre_x, centre_x - inner[2])
+            gap_y = max(0.0, inner[1] - centre_y, centre_y - inner[3])
+            if gap_x <= 0.5 and gap_y <= 0.5:
+                network.join(node, rect.cell(i, j))
+            else:
+                ohms_between = ohms * (gap_x / (inner[3] - inner[1]) + gap_y / (inner[2] - inner[0]))
+                network.links.append((node, rect.cell(i, j), 1.0 / ohms_between))
 
 
 def solve(network, nodes, terminals):

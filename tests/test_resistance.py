@@ -136,6 +136,66 @@ def test_strips_side_by_side_carry_current_along_their_length(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Wide plates
+# ----------------------------------------------------------------------------
+
+PLATE = [("Metal2", 0, 0, 10, 10)]
+EDGES = [("p", "Metal2", 0, 0, 0.01, 10), ("q", "Metal2", 9.99, 0, 10, 10)]
+
+
+def test_square_plate_between_full_edge_pins_is_one_square(tmp_path):
+    assert ohms(tmp_path, PLATE, EDGES) == pytest.approx(METAL2 * 0.998, rel=2e-3)           # 0.088 ohm
+    assert ohms(tmp_path, PLATE, EDGES, "q", "p") == pytest.approx(METAL2 * 0.998, rel=2e-3)
+
+
+def test_plate_conducts_between_the_edges_its_pins_are_on(tmp_path):
+    plate = [("Metal2", 0, 0, 20, 10)]
+    ends = [("p", "Metal2", 0, 0, 0.01, 10), ("q", "Metal2", 19.99, 0, 20, 10)]
+    sides = [("p", "Metal2", 0, 0, 20, 0.01), ("q", "Metal2", 0, 9.99, 20, 10)]
+    assert ohms(tmp_path, plate, ends) == pytest.approx(METAL2 * 19.98 / 10, rel=2e-3)       # 0.176 ohm
+    assert ohms(tmp_path, plate, sides) == pytest.approx(METAL2 * 9.98 / 20, rel=2e-3)       # 0.044 ohm
+
+
+def test_corner_pin_spreads_into_the_plate(tmp_path):
+    # A 0.5 um pin in one corner adds about one square of spreading.
+    corner = [("p", "Metal2", 0, 0, 0.5, 0.5), EDGES[1]]
+    edges = ohms(tmp_path, PLATE, EDGES)
+    fed = ohms(tmp_path, PLATE, corner)
+    assert 1.5 * edges < fed < 3 * edges
+    assert ohms(tmp_path, PLATE, corner, "q", "p") == pytest.approx(fed, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Mirror images
+# ----------------------------------------------------------------------------
+
+# Source finger of a shunt arm joining its Metal1 plate at one corner
+ARM = [("Metal1", 1.570, -10.865, 10.560, -10.570), ("Metal1", 1.570, -11.720, 10.575, -10.865),
+       ("Metal1", 1.570, -13.970, 1.730, -11.720), ("Metal1", 4.045, -15.175, 10.575, -11.720),
+       ("Metal1", 4.060, -15.470, 10.560, -15.175), ("Metal1", 4.060, -22.140, 4.360, -15.470),
+       ("Metal1", 0.520, -22.700, 4.590, -22.140)]
+ARM_PINS = [("p", "Metal1", 1.570, -13.970, 1.730, -13.800), ("q", "Metal1", 0.520, -22.700, 4.590, -22.600)]
+
+# Via1 row over the low end of a plate that is not a whole number of widths long
+FARM = [("Metal1", 0, 0, 10, 4), ("Metal2", 0, 0, 10, 4)]
+FARM += [("Via1", x, 1.9, x + 0.19, 2.09) for x in (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)]
+FARM_PINS = [("p", "Metal1", 0, 0, 0.1, 4), ("q", "Metal2", 9.9, 0, 10, 4)]
+
+
+def mirrored(boxes):
+    return [(layer, *names, -x2, y1, -x1, y2) for layer, *names, x1, y1, x2, y2 in boxes]
+
+
+@pytest.mark.parametrize("shapes, pins", [(ARM, ARM_PINS), (FARM, FARM_PINS)], ids=["arm", "farm"])
+def test_mirror_image_gives_the_same_resistance(tmp_path, shapes, pins):
+    (tmp_path / "mirror").mkdir()
+    drawn = ohms(tmp_path, shapes, pins)
+    assert ohms(tmp_path / "mirror", mirrored(shapes), mirrored(pins)) == pytest.approx(drawn, rel=1e-6)
+    assert ohms(tmp_path / "mirror", mirrored(shapes), mirrored(pins), "q", "p") == pytest.approx(drawn, rel=1e-6)
+    assert ohms(tmp_path, shapes, pins, "q", "p") == pytest.approx(drawn, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
 
