@@ -341,7 +341,7 @@ TRACK_PITCH    = 0.65
 BUS_HEIGHT     = 1.15   # Metal2 keeps 0.24 um from the trimmed arm's a rail
 FARM_BOTTOM    = -1.0   # 0.9 um clear of the gp track
 # arm to isolbox beyond the first drawing's 3.3 um, trimmed and small pads
-FARM_GAP       = {True: 3.0, False: 5.0}
+FARM_GAP       = {True: 5.0, False: 7.0}
 SMALL_FARM_TOP = 10.0   # Metal2 0.38 um below the small arm's rail, which carries the line
 # units of each branch, series (s) or parallel (p), LSB first
 BRANCHES = [("s", 4), ("s", 2), ("s", 1), ("p", 2), ("p", 4)]
@@ -566,7 +566,7 @@ GATE_L       = 40.0
 SERIES_STRAP = 4.28     # outer edge of a series strap from the centre
 HEAD_CUTS    = 50       # via cuts a level at each series rppd head
 RAIL_TOP     = -38.0    # vss return on TopMetal1 and TopMetal2, every pad, below the trimmed arms' ties
-RAIL_BOTTOM  = -58.0
+RAIL_BOTTOM  = -68.0
 
 PADS = {
     # series (w, l), switch (w, ng), isolbox l, arm (w, l), shunt (w, ng), trimmed, cmim side
