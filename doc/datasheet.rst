@@ -10,8 +10,9 @@ each with a series rppd resistor bypassed by a series sg13_lv NMOS switch and tw
 end. The 16 dB bit is split into two 8 dB pads, p16a and p16b, which are placed apart with p4 and p8 between them.
 Four 0.25 nH series inductors, after p0.5, p2, p4 and p8, make the line a low-pass ladder with the bond wires, so
 that the pads' capacitance is absorbed into the line. A capacitor across each trimmed shunt arm's fixed resistor keeps
-the attenuating pads' phase and attenuation flat with frequency. Each RF port is specified with a 0.4 nH bond wire of
-Q 30, which the rf, p1db and core_rf testbenches include.
+the attenuating pads' phase and attenuation flat with frequency. Every shunt arm returns to a 30 um vss rail of
+TopMetal1 and TopMetal2 through a via farm beside its switch, within 0.5 ohm of the vss pins at both ends of the core.
+Each RF port is specified with a 0.4 nH bond wire of Q 30, which the rf, p1db and core_rf testbenches include.
 
 At start-up the sequencer trims p16a, p16b, p8 and p4 against a charge-sharing capacitive reference. The comparator
 is a transmission-gate mux, a resistively loaded PMOS-input preamplifier and a PMOS-input StrongARM latch. After
@@ -294,9 +295,12 @@ The X-band variant, with series-inductance compensation in each pad, is not buil
 Rows that are missed or not yet run stand in signoff/pending with their reason, and the tables of section 5 mark
 them pending.
 
-The RF rows are judged on capacitance-only extraction, as the specification requires. The TopMetal2 line's own
-inductance (about 1.0 nH over 814 um by Grover's formulas) is left out. ``make line-inductance`` reruns the rf
-testbench with it, and return loss at ss_hot then reaches only -9.4 dB (design notes, section 21).
+The RF rows are judged on the extracted core: capacitance from Magic, as the specification requires, with the drawn
+resistance of the line, the series straps and every shunt arm's return added from the GDS. The TopMetal2 line's own
+inductance (about 1.0 nH by Grover's formulas) is left out, since signoff takes no inductor in an extracted netlist.
+``make line-inductance`` reran the rf testbench with it on the circuits before the drawn resistance was extracted,
+and return loss at ss_hot then reached only -9.4 dB (design notes, section 21). That estimate has not been redone on
+the extracted core with its resistance.
 
 signoff's LVS cannot read the isolbox that every pad holds. ``make extracted`` matches every other device of the pads
 and the core by model, size and connectivity, and stands in for it.

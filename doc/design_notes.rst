@@ -431,19 +431,19 @@ the first drawing this gave 58 to 59 ohm from each shunt switch's source to the 
 Metal2 track and 18 ohm in two single Via1 cuts, and up to 213 ohm to the core's one vss port. The rf bench on that
 netlist ends every DC search of the 8 dB pads at code 31.
 
-The return is now drawn as an RF conductor. A rail of TopMetal1 under TopMetal2, 20 um wide and joined by TopVia2 every
+The return is now drawn as an RF conductor. A rail of TopMetal1 under TopMetal2, 30 um wide and joined by TopVia2 every
 2 um, runs along every pad and across every inductor cell and bridge 38 um below the line, with vss pins at both ends
 of the core beside rfin and rfout and at both edges of every pad. Each shunt switch's source bus is Metal1 and Metal2
 over 1.15 um, its source strips are widened to 0.4 um up to the bus, and a via farm from Metal1 to TopMetal1 stands
 beside and over the switch (a few hundred cuts a level), from which a TopMetal1 strap as wide as the farm drops to the
-rail. The farm needed room between the arm and the isolbox, so each trimmed pad is 6 um and each small pad 10 um wider,
+rail. The farm needed room between the arm and the isolbox, so each trimmed pad is 10 um and each small pad 14 um wider,
 and the small pads' main resistor moved to the left of its switch so that the farm can also stand over the switch. The
 arm's ma drop runs on Metal3 beside the switch for the same reason. Each series rppd head climbs to Metal5 through
 several columns of cuts where it is narrow, and TopMetal2 covers the whole strap.
 
 The series straps are part of the series arm, so each series rppd was shortened (or widened where it reached the
-kit's 0.5 um minimum length) by its two drawn straps, which extraction gives as 0.33 ohm (p0.25), 0.44, 0.67, 0.72, 0.99
-and 1.10 ohm (p8) a side. The attempts, each rf bench at tt unless named (IL at 6 GHz, worst return loss and phase
+kit's 0.5 um minimum length) by its two drawn straps, which extraction gives as 0.30 ohm (p0.25), 0.45, 0.68, 0.73, 0.98
+and 1.12 ohm (p8) a side. The attempts, each rf bench at tt unless named (IL at 6 GHz, worst return loss and phase
 error, DC codes of p16a, p16b, p8 and p4):
 
 =======  =========================================================================  =====  ======  ======  =====  ===========
@@ -457,6 +457,7 @@ Attempt  Change                                                                 
 4        line's TopMetal1 removed again, taller small farms                         4.95   -11.69  -10.35  5.04   10 9 9 11
 5        trimmed farms 2 um narrower, straps back to 3 um                           4.90   -11.64  -10.58  5.40   8 8 8 10
 6        series rppd shortened by their straps (778c6e3)                            4.78   -11.96  -10.72  4.62   11 11 11 12
+7        farm gaps 5 and 7 um, rail 30 um wide, tiled network (f0f871d)             4.84   -11.94  -10.60  4.61   11 11 11 12
 =======  =========================================================================  =====  ======  ======  =====  ===========
 
 Attempt 0r is the same circuits with the drawn resistance put back, before the return was redrawn. From attempt 1 on
@@ -467,6 +468,12 @@ match at tt, set by capacitance at 6 GHz, lost more than the resistive floor at 
 2 um TopMetal2 strip (4.4 ohm from rfin to rfout). The wider pads put 2 to 7 fF more on each pad's line nets and about
 20 fF more on the gate tracks of the core, which the shortened series arms won back at the output.
 
-The returns of attempt 6, from each shunt switch's source metal to the core's vss ports, are 0.29 to 0.50 ohm. A
+The first network chained each rectangle's connection points along its long axis, which left out the spreading
+across wide plates and made mirror-image arms differ by up to 30 %. It now tiles every wide rectangle into cells of at
+most 0.25 um and reads 10 to 25 % higher, within 2 % of a fine-grid solution of the same shapes. On it attempt 6's
+returns were 0.39 to 0.53 ohm, so attempt 7 widened the farm gaps to 5 um (trimmed pads) and 7 um (small pads) and the
+rail to 30 um, which gives 0.35 to 0.48 ohm from each shunt switch's source metal to the core's vss ports. The core
+split at its RF terminals runs the calibrate transient about half again as long as before (72 s for its first 2 us
+at tt on one thread), so the bench's time-out is 28 minutes. A
 planted fault (``tests/faults/thin_return.patch``) drops pad8's a-side strap, so that arm returns through the old
 Metal2 track (72 to 86 ohm in the core), and the rf bench ends the three 8 dB pads' DC searches at code 31.

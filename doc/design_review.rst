@@ -210,7 +210,7 @@ Each was run in the CI run named in the README's results, with the core extracte
      - serious
      - A TopMetal1 and TopMetal2 return rail along every pad, a via farm and a TopMetal1 strap from each shunt
        switch's source, and the drawn resistance of every RF current path in the extracted netlists
-       (``layout/resistance.py``, design notes section 23); 0.29 to 0.50 ohm from each source to the core's vss ports
+       (``layout/resistance.py``, design notes section 23); 0.35 to 0.48 ohm from each source to the core's vss ports
      - every row on the extracted core; ``make extracted`` prints each return; fault thin_return (trim_code_p8);
        tests/test_resistance.py (strip of 0.3 um by 100 um Metal2, two via arrays, missing and garbled layouts)
    * - 33
