@@ -11,12 +11,16 @@ GDS        := $(GDS_CELLS:%=build/gds/%.gds)
 # KLayout's own batch mode is the fallback where $(PYTHON_EXE) has no klayout module.
 gds: $(GDS)
 
+# The kit's PCells are drawn one run at a time on the machine: two fault
+# copies that drew them together once lost a PCell module while loading it.
+PCELL_LOCK ?= /tmp/lilstep-pcells.lock
+
 $(GDS) &: layout/core.py
 	mkdir -p build/gds
 	if $(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null; then \
-	    $(PYTHON_EXE) layout/core.py build/gds; \
+	    flock $(PCELL_LOCK) $(PYTHON_EXE) layout/core.py build/gds; \
 	else \
-	    klayout -n sg13g2 -zz -rd folder=build/gds -r layout/core.py; \
+	    flock $(PCELL_LOCK) klayout -n sg13g2 -zz -rd folder=build/gds -r layout/core.py; \
 	fi
 
 # The kit's decks through signoff, every cell of the core configuration

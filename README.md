@@ -1,6 +1,6 @@
 # lilstep
 
-lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to 31.75 dB from DC to 6 GHz, for one element path of a phased-array transceiver. Eight switched Pi pads sit between two 0.4 nH bond wires, with four 0.25 nH series inductors between pad groups that make the line a low-pass ladder. The 16 dB bit is split into two 8 dB pads, p16a and p16b, placed apart with p4 and p8 between them. At start-up a sequencer trims the three 8 dB pads and the 4 dB pad against a charge-sharing capacitive reference, with a two-stage preamplifier and a StrongARM latch as the comparator, and then adds a fixed RF code correction to each.
+lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to 31.75 dB from DC to 6 GHz, for one element path of a phased-array transceiver. Eight switched Pi pads sit between two 0.4 nH bond wires, with four 0.25 nH series inductors between pad groups that make the line a low-pass ladder. Every shunt arm returns to a 30 um vss rail of TopMetal1 and TopMetal2 that runs along the pads, through a via farm beside its switch, and the rail has vss pins at both ends of the core beside RFIN and RFOUT. The 16 dB bit is split into two 8 dB pads, p16a and p16b, placed apart with p4 and p8 between them. At start-up a sequencer trims the three 8 dB pads and the 4 dB pad against a charge-sharing capacitive reference, with a two-stage preamplifier and a StrongARM latch as the comparator, and then adds a fixed RF code correction to each.
 
 ```
  RFIN -bond- p0.25 - p0.5 - L - p1 - p2 - L - p16a - p4 - L - p8 - L - p16b -bond- RFOUT
