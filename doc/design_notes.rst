@@ -465,7 +465,7 @@ the inductor model's resistance follows frequency (section 17). Attempts 4 and 5
 were working trees between 94a3aa1 and 778c6e3. At ss_hot, attempt 2 gave S11 -10.61 and S22 -10.67 dB and attempt 3
 -10.67 and -10.42 dB. TopMetal1 under the line took 1.1 ohm off the line but put 32 fF more on it, and the output
 match at tt, set by capacitance at 6 GHz, lost more than the resistive floor at ss_hot gained, so the line stays one
-2 um TopMetal2 strip (4.4 ohm from rfin to rfout). The wider pads put 2 to 7 fF more on each pad's line nets and about
+2 um TopMetal2 strip (4.5 ohm from rfin to rfout in attempt 7). The wider pads put 2 to 7 fF more on each pad's line nets and about
 20 fF more on the gate tracks of the core, which the shortened series arms won back at the output.
 
 The first network chained each rectangle's connection points along its long axis, which left out the spreading
@@ -476,4 +476,6 @@ rail to 30 um, which gives 0.35 to 0.48 ohm from each shunt switch's source meta
 split at its RF terminals runs the calibrate transient about half again as long as before (72 s for its first 2 us
 at tt on one thread), so the bench's time-out is 28 minutes. A
 planted fault (``tests/faults/thin_return.patch``) drops pad8's a-side strap, so that arm returns through the old
-Metal2 track (72 to 86 ohm in the core), and the rf bench ends the three 8 dB pads' DC searches at code 31.
+Metal2 track (72 to 86 ohm in the core, measured on the drawing of 778c6e3 with the first network), and the rf bench
+ends the three 8 dB pads' DC searches at code 31 (rf bench at tt on that drawing; the CI run of 14aa0b6 caught the
+fault on trim_code_p8).

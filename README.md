@@ -10,7 +10,7 @@ lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to
 
 ## 1. Results
 
-All figures below come from one CI run, `bash .ci/run` with an empty HOME on a clean clone of commit f0f871d on 2026-12-23 (8 cores, 1905 s in all). Its `signoff run` of signoff/lilstep.toml ended in SIGNOFF FAIL on two items only: the decision_threshold bench ran out of its 8 minutes while four calibrate corners shared the cores, and the thin_return fault's GDS build failed while loading a kit PCell module. Commit 14aa0b6 gives the threshold bench 16 minutes and draws the PCells under a machine-wide lock, and changes no circuit. signoff/core.toml ended in SIGNOFF OPEN (its LVS rows, below). The core is drawn (layout/core.py), and every RF bench simulates it extracted whole: schematic devices and the series inductors' lumped model, with the wiring capacitance of a Magic run and the drawn resistance of the line, the series straps and every shunt arm's return computed from the GDS (`make extracted`). Each shunt switch's source returns to the core's vss pins through 0.35 to 0.48 ohm, and the line holds 4.5 ohm from rfin to rfout. refdiv, mux, preamp and latch are schematic, with estimated wire loads. The mismatch bench trim_mc takes the pads and inductor extracted alone, each with its own drawn resistance. ss_cold is 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C.
+All figures below come from one CI run, `bash .ci/run` with an empty HOME on a clean clone of commit 14aa0b6 on 2026-12-23 (8 cores, 2148 s in all), whose `signoff run` ended in SIGNOFF PASS for signoff/lilstep.toml and SIGNOFF OPEN for signoff/core.toml (its LVS rows, below). The run of commit f0f871d before it, on the same circuits, gave the same figures and failed on two items only: the decision_threshold bench ran out of its 8 minutes while four calibrate corners shared the cores, and the thin_return fault's GDS build failed while loading a kit PCell module. Commit 14aa0b6 gives the threshold bench 16 minutes and draws the PCells under a machine-wide lock. The whole run now takes about 36 minutes, above the 30 minutes aimed at, mostly because the calibrate transient runs about half again as long on the core split by its drawn resistance. The core is drawn (layout/core.py), and every RF bench simulates it extracted whole: schematic devices and the series inductors' lumped model, with the wiring capacitance of a Magic run and the drawn resistance of the line, the series straps and every shunt arm's return computed from the GDS (`make extracted`). Each shunt switch's source returns to the core's vss pins through 0.35 to 0.48 ohm, and the line holds 4.5 ohm from rfin to rfout. refdiv, mux, preamp and latch are schematic, with estimated wire loads. The mismatch bench trim_mc takes the pads and inductor extracted alone, each with its own drawn resistance. ss_cold is 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
