@@ -26,9 +26,9 @@ crossings.
 Results
 -------
 
-The table comes from one ``make crossings`` run on 2026-12-23, two benches at a time, on commit 940d9a7 (the
-README's CI run) with only documents changed, and the core extracted whole from the drawn layout. Of 150 rows, 140
-were met.
+The table comes from one ``make crossings`` run on 2026-12-23, two benches at a time, with the core extracted whole
+from the drawn layout, on commit 940d9a7, before the core's drawn vss return and drawn resistance. The shipped core
+has not been run at the crossings. Of 150 rows, 140 were met.
 
 Every binding RF row was met at every crossing: insertion loss 3.77 to 4.82 dB, input return loss -13.27 to -11.28
 dB, output return loss -11.39 to -10.89 dB, and the errors of the 4, 8, 16 and 31.75 dB states at most 0.37, 0.33,

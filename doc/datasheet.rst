@@ -194,6 +194,10 @@ When ``done`` rises, the preamplifier powers down and the mux opens. A search th
 ``fail``, which stays high until the next reset. The calibration still completes, and the pad keeps the rounded mean
 of its two codes.
 
+The trim codes are valid only at the supply at which the calibration ran, because the pads' switch resistance
+follows vdd, so the calibration must be run again after vdd changes. With codes found at 1.32 V and the part then
+run at 1.08 V (ff, 85 C), the 31.75 dB state fails its error limit.
+
 5. Electrical characteristics
 -----------------------------
 
@@ -231,31 +235,13 @@ signoff/pending with its reason.
 
 .. include:: datasheet_tables.rst
 
-The model's own figures over the 128 states, from the model testbench of the same CI run (commit 940d9a7 on
-2026-12-23), are given below. Errors are worst magnitudes over 0.5 to 6 GHz against the nominal 0.25 dB a code.
-Before trim every trimmed pad sits at code 16, and after trim at the code that the DC search returns less its RF
-correction. Sigma is the largest standard deviation of a state from rppd mismatch, trim resolution and comparator
-noise, the noise being an estimate from .noise.
-
-=================================================  ======  =======  ======  ======
-Model figure                                       tt      ss_cold  ss_hot  ff_hot
-=================================================  ======  =======  ======  ======
-Worst amplitude error before trim (dB)             1.26    0.95     0.49    0.97
-Worst amplitude error after trim (dB)              0.38    0.86     0.52    0.82
-RMS error over the 128 states after trim (dB)      0.19    0.49     0.29    0.46
-Worst phase error at 6 GHz after trim (deg)        7.5     6.9      6.2     5.6
-Worst S11 over the 128 states (dB)                 -12.29  -11.58   -10.94  -12.41
-Worst S22 over the 128 states (dB)                 -11.03  -11.20   -11.00  -11.20
-Largest sigma of a state after trim (dB)           0.050   0.044    0.044   0.052
-Sigma of the 16 dB state before trim (dB)          0.048   0.048    0.048   0.048
-=================================================  ======  =======  ======  ======
-
 6. Typical performance curves
 -----------------------------
 
-The curves below come from the model at tt, made by ``make datasheet``. The amplitude error is the attenuation
-against state 0 less 0.25 dB times the state, so a positive error means too much attenuation. The phase error is the
-phase of S21 against state 0.
+The curves below come from the model at tt, made by ``make datasheet``. The model cascades the pads and inductors
+extracted alone, so its return loss and worst error can read better than the extracted core's in the tables of
+section 5. The amplitude error is the attenuation against state 0 less 0.25 dB times the state, so a positive error
+means too much attenuation. The phase error is the phase of S21 against state 0.
 
 .. figure:: datasheet_s21.png
 

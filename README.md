@@ -41,7 +41,7 @@ The RF rows are met by the series inductors, by the trimmed pads' wiring cut by 
 
 The X-band variant, with series-inductance compensation in each pad, is not built.
 
-signoff's LVS matches the inductor cell. It cannot read an isolbox, which every pad holds, so `make extracted` matches every other device of the pads and the core in its place, as signoff/pending says. DRC of the six pads, the inductor and the core is clean. The crossings of process, supply and passives, rerun on the circuits of commit 940d9a7, are recorded in doc/crossings.rst: every binding row was met at every crossing, while the phase error (a stretch row) reached 9.1 degrees at ss_hot with the capacitors at their high corner, and the trim range, a row held at tt only, fell to 1.24 dB.
+signoff's LVS matches the inductor cell. It cannot read an isolbox, which every pad holds, so `make extracted` matches every other device of the pads and the core in its place, as signoff/pending says. DRC of the six pads, the inductor and the core is clean. The crossings of process, supply and passives are recorded in doc/crossings.rst from a run on commit 940d9a7, before the core's drawn vss return and drawn resistance. The shipped core has not been run at the crossings. On 940d9a7 every binding row was met at every crossing, while the phase error (a stretch row) reached 9.1 degrees at ss_hot with the capacitors at their high corner, and the trim range, a row held at tt only, fell to 1.24 dB.
 
 ![core layout](doc/core_layout.png)
 
