@@ -235,13 +235,32 @@ signoff/pending with its reason.
 
 .. include:: datasheet_tables.rst
 
+The model's own figures over the 128 states, from the model testbench of the same CI run (commit d559fe3 on
+2026-12-24), are given below. The model cascades the pads and inductors extracted alone, so its return loss and
+worst error can read better than the extracted core's in the table above. Errors are worst magnitudes over 0.5 to
+6 GHz against the nominal 0.25 dB a code. Before trim every trimmed pad sits at code 16, and after trim at the code
+that the DC search returns less its RF correction. Sigma is the largest standard deviation of a state from rppd
+mismatch, trim resolution and comparator noise, the noise being an estimate from .noise.
+
+=================================================  ======  =======  ======  ======
+Model figure                                       tt      ss_cold  ss_hot  ff_hot
+=================================================  ======  =======  ======  ======
+Worst amplitude error before trim (dB)             1.18    0.64     0.81    0.97
+Worst amplitude error after trim (dB)              0.43    0.65     0.68    1.18
+RMS error over the 128 states after trim (dB)      0.28    0.41     0.32    0.72
+Worst phase error at 6 GHz after trim (deg)        6.8     6.1      7.1     6.7
+Worst S11 over the 128 states (dB)                 -11.95  -11.31   -10.72  -12.04
+Worst S22 over the 128 states (dB)                 -10.67  -10.91   -10.78  -10.82
+Largest sigma of a state after trim (dB)           0.051   0.045    0.044   0.053
+Sigma of the 16 dB state before trim (dB)          0.048   0.048    0.048   0.048
+=================================================  ======  =======  ======  ======
+
 6. Typical performance curves
 -----------------------------
 
-The curves below come from the model at tt, made by ``make datasheet``. The model cascades the pads and inductors
-extracted alone, so its return loss and worst error can read better than the extracted core's in the tables of
-section 5. The amplitude error is the attenuation against state 0 less 0.25 dB times the state, so a positive error
-means too much attenuation. The phase error is the phase of S21 against state 0.
+The curves below are drawn by ``doc/datasheet_plots.py`` from the model testbench's 128 states at tt (``make
+datasheet`` runs both). The amplitude error is the attenuation against state 0 less 0.25 dB times the state, so a
+positive error means too much attenuation. The phase error is the phase of S21 against state 0.
 
 .. figure:: datasheet_s21.png
 

@@ -10,7 +10,7 @@ lilstep is a 7-bit digital step attenuator for IHP SG13G2, with 0.25 dB steps to
 
 ## 1. Results
 
-All figures below come from one CI run, `bash .ci/run` with an empty HOME on a clean clone of commit 14aa0b6 on 2026-12-23 (8 cores, 2148 s in all), whose `signoff run` ended in SIGNOFF PASS for signoff/lilstep.toml and SIGNOFF OPEN for signoff/core.toml (its LVS rows, below). The run of commit f0f871d before it, on the same circuits, gave the same figures and failed on two items only: the decision_threshold bench ran out of its 8 minutes while four calibrate corners shared the cores, and the thin_return fault's GDS build failed while loading a kit PCell module. Commit 14aa0b6 gives the threshold bench 16 minutes and draws the PCells under a machine-wide lock. The whole run now takes about 36 minutes, above the 30 minutes aimed at, mostly because the calibrate transient runs about half again as long on the core split by its drawn resistance. The core is drawn (layout/core.py), and every RF bench simulates it extracted whole: schematic devices and the series inductors' lumped model, with the wiring capacitance of a Magic run and the drawn resistance of the line, the series straps and every shunt arm's return computed from the GDS (`make extracted`). Each shunt switch's source returns to the core's vss pins through 0.35 to 0.48 ohm, and the line holds 4.5 ohm from rfin to rfout. refdiv, mux, preamp and latch are schematic, with estimated wire loads. The mismatch bench trim_mc takes the pads and inductor extracted alone, each with its own drawn resistance. ss_cold is 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C.
+All figures below come from one CI run, `bash .ci/run` with an empty HOME on a clean clone of commit d559fe3 on 2026-12-24 (8 cores, 1257 s in all), whose `signoff run` ended in SIGNOFF PASS for signoff/lilstep.toml and SIGNOFF OPEN for signoff/core.toml (its LVS rows, below). The core is drawn (layout/core.py), and every RF bench simulates it extracted whole: schematic devices and the series inductors' lumped model, with the wiring capacitance of a Magic run and the drawn resistance of the line, the series straps and every shunt arm's return computed from the GDS (`make extracted`). Each shunt switch's source returns to the core's vss pins through 0.35 to 0.48 ohm, and the line holds 4.5 ohm from rfin to rfout. refdiv, mux, preamp and latch are schematic, with estimated wire loads. The mismatch bench trim_mc takes the pads and inductor extracted alone, each with its own drawn resistance. ss_cold is 1.08 V and -40 C, ss_hot 1.08 V and 85 C, ff_hot 1.32 V and 85 C.
 
 | Row | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -33,9 +33,9 @@ All figures below come from one CI run, `bash .ci/run` with an empty HOME on a c
 | Phase error at 6 GHz, stretch (deg) | at most 5 | extracted core | 4.61 | 4.36 | 3.22 | 3.38 |
 | Error of the 16 dB state at 8 GHz, stretch (dB) | at most 1.2 | extracted core | 0.47 | 0.23 | 0.26 | 0.98 |
 
-At tt over 40 mismatch samples, the 16 dB state's DC error after trim is -0.082 to +0.082 dB (three sigma about the mean, limit 0.15 dB), +0.23 to +0.58 dB before trim, and the comparator offset is -1.69 to +1.74 mV (limit 2.5 mV). The sequencer's bench and reset test report no failure. Through the stock OpenROAD flow (flow/run.py), the routed sequencer has 27.8 ns of setup slack and 0.140 ns of hold slack over the slow and fast corners with a 5% derate, no routing violation, 422 standard cells and 14005 um² of core. The calibration-level codes of every search run from 10 to 24 over the corners and the RF codes, less their corrections of 2, 1, 1 and 5 codes for p16a, p16b, p8 and p4, from 6 to 21. The rows of the project's own (trim codes, trim steps and range, taps, decision threshold, preamplifier gain and power-up, inductor Q, comparator noise) are in signoff/lilstep.toml.
+At tt over 40 mismatch samples, the 16 dB state's DC error after trim is -0.082 to +0.082 dB (three sigma about the mean, limit 0.15 dB), +0.23 to +0.57 dB before trim, and the comparator offset is -1.69 to +1.74 mV (limit 2.5 mV). The sequencer's bench and reset test report no failure. Through the stock OpenROAD flow (flow/run.py), the routed sequencer has 27.8 ns of setup slack and 0.140 ns of hold slack over the slow and fast corners with a 5% derate, no routing violation, 422 standard cells and 14005 um² of core. The whole-circuit calibration's searches end at codes 10 to 24 over the corners. The rf bench's own DC search ends at 9 to 23, and its RF codes, less the corrections of 2, 1, 1 and 5 codes for p16a, p16b, p8 and p4, run from 6 to 21. The rows of the project's own (trim codes, trim steps and range, taps, decision threshold, preamplifier gain and power-up, inductor Q, comparator noise) are in signoff/lilstep.toml.
 
-The model (lilstep/model.py, bench `model`) cascades each extracted pad and the extracted inductor, each simulated alone at the corner, with the bond wires and the rfout load for all 128 states, and adds rppd mismatch, trim resolution and comparator noise as standard deviations. It also cascades the line drawn in the core cell between the cells (1.48 ohm, `build/extracted/core.links`) as series two-ports. Run at tt on commit f0f871d (`make datasheet`), its worst amplitude error over 0.5 to 6 GHz after trim is 0.40 dB (1.17 dB before trim), with an RMS over the 128 states of 0.26 dB, and its worst phase error at 6 GHz over all 128 states is 6.9 degrees, above the 4.6 degrees of the four states that the stretch row names. The other corners' model figures are in the CI run's logs and were not copied here. The comparator noise is an estimate from .noise of the preamplifier with the latch as its load, because ngspice has no periodic noise analysis, and the latch's own noise is left out (design notes, section 16). The datasheet, doc/datasheet.rst, gives every row at every corner from this run with the model's curves.
+The model (lilstep/model.py, bench `model`) cascades each extracted pad and the extracted inductor, each simulated alone at the corner, with the bond wires and the rfout load for all 128 states, and adds rppd mismatch, trim resolution and comparator noise as standard deviations. It also cascades the line drawn in the core cell between the cells (1.36 ohm, `build/extracted/core.links`) as series two-ports. At tt its worst amplitude error over 0.5 to 6 GHz after trim is 0.43 dB (1.18 dB before trim), with an RMS over the 128 states of 0.28 dB, and its worst phase error at 6 GHz over all 128 states is 6.8 degrees, above the 4.6 degrees of the four states that the stretch row names. It reads better than the extracted core, whose 31.75 dB state alone reaches 0.67 dB at tt. The comparator noise is an estimate from .noise of the preamplifier with the latch as its load, because ngspice has no periodic noise analysis, and the latch's own noise is left out (design notes, section 16). The datasheet, doc/datasheet.rst, gives every row and the model's own figures at every corner from this run, with the model's curves.
 
 The RF rows are met by the series inductors, by the trimmed pads' wiring cut by class, by a capacitor across each trimmed shunt arm's fixed resistor that keeps the attenuating pads' phase and attenuation flat with frequency, and by RF corrections centred over the four corners (design notes, sections 17 to 20). The sign-off extraction takes capacitance from Magic, as the specification requires, and adds the drawn resistance, which signoff accepts as resistors; it refuses inductors. `make line-inductance`, run outside CI on commit bb2705a (before the drawn ground and its resistance), adds the drawn line's own inductance (1.00 nH over 814 um, by Grover's formulas) and reruns the rf bench on the pads' own extractions. Return loss then falls to -10.34 and -10.41 dB at tt, -9.41 and -9.48 dB at ss_hot and -10.42 and -10.50 dB at ff_hot (input and output), so at ss_hot the estimate misses -10 dB. Every error row stays within its limit with it (31.75 dB state: 0.50, 0.61 and 0.63 dB at tt, ss_hot and ff_hot), the phase error is 6.0, 3.7 and 4.3 degrees, and the insertion loss grows by 0.19 to 0.26 dB (design notes, section 21).
 
